@@ -1,0 +1,15 @@
+osalna two-tone linearity after trim
+
+.include fixture.inc
+vsupply vdd 0 {vsup}
+vtone1 tone 0 dc 0 sin(0 {amp1} {f1})
+vtone2 source tone dc 0 sin(0 {amp2} {f2})
+rsource source rfin 50
+rload rfout 0 50
+
+.control
+.include draw_check.inc
+tran 2p $&tstop 0 2p
+wrdata output.txt v(rfout)
+.endc
+.end

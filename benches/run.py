@@ -1,0 +1,379 @@
+#!/usr/bin/env python3
+"""Trim the sample from its own itest reading, then run one bench's decks on it."""
+
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+import numpy as np  # noqa: E402
+
+from osalna import loop, rf, spice, trim  # noqa: E402
+
+BENCHES = ROOT / "benches"
+LEVELS = ["cells/coils.spice", "cells/osalna_core.spice", "cells/osalna.spice"]
+KIT_OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+RAMPS_US = (1.0, 100.0)
+SETTLE_WINDOW_US = 40.0
+BAND_HZ = (5.725e9, 5.875e9)
+F0_HZ = 5.8e9
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# RUN CONTEXT
+
+class Run:
+    def __init__(self):
+        try:
+            self.folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+            self.header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.temp = float(os.environ["SIGNOFF_TEMP"])
+        except KeyError as missing:
+            raise SystemExit(f"run.py: {missing} is not set; run the bench through signoff")
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.netlist_text = self.netlist.read_text()
+        self.code = 16
+        self._write_spiceinit()
+        self._write_probes()
+
+    def _write_spiceinit(self):
+        osdi = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+        lines = [f"osdi '{osdi / name}'" for name in KIT_OSDI]
+        lines.append("set num_threads=1")
+        (self.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+    def _write_probes(self):
+        """Sum the collector currents of Q1 and of the replica from the kit's device vectors."""
+        q1 = device_paths(self.netlist_text, "lna_stage", "npn13G2", terminal=1, node="b1")
+        replica = device_paths(self.netlist_text, "bias_dist", "npn13G2", terminal=0, node="iref")
+        if len(q1) != 16 or len(replica) != 4:
+            raise SystemExit(f"run.py: found {len(q1)} Q1 and {len(replica)} replica instances, expected 16 and 4")
+        q1_vectors = [f"@q.xdut.xcore.xlna.{name}.qnpn13g2[ic]" for name in q1]
+        replica_vectors = [f"@q.xdut.xcore.xbias.{name}.qnpn13g2[ic]" for name in replica]
+        probes = [f"let iq1 = {' + '.join(q1_vectors)}", f"let iref = {' + '.join(replica_vectors)}"]
+        (self.folder / "probes.inc").write_text("\n".join(probes) + "\n")
+        saves = ["save " + " ".join(q1_vectors + replica_vectors) + " i(vsupply)"]
+        (self.folder / "saves.inc").write_text("\n".join(saves) + "\n")
+
+    def bits(self, code):
+        return {f"b{bit}": (code >> bit) & 1 for bit in range(5)}
+
+    def deck(self, name, tag=None, netlist=None, **params):
+        """Write one deck with the run's header, cells and parameters, run it, return its figures."""
+        values = dict(vsup=self.vdd, tcorner=self.temp, vtest=0.4, rtest=1e9, **self.bits(self.code))
+        values.update(params)
+        body = (BENCHES / f"{name}.sp").read_text().splitlines()
+        title, body = body[0], body[1:]
+        lines = [title, f".include {self.header}", f".include {netlist or self.netlist}"]
+        lines += [f".include {ROOT / level}" for level in LEVELS]
+        lines.append(f".include {kit_models() / 'sg13g2_esd.lib'}")
+        lines += [f".param {key}={value}" for key, value in values.items()]
+        lines += [f".csparam {key}={{{key}}}" for key in values]
+        for line in body:
+            match = re.match(r"\s*\.include\s+(\S+)\s*$", line)
+            if match and not match.group(1).startswith("/"):
+                local = BENCHES / match.group(1)
+                line = f".include {local if local.exists() else self.folder / match.group(1)}"
+            lines.append(line)
+        stem = tag or name
+        deck = self.folder / f"{stem}.cir"
+        deck.write_text("\n".join(lines) + "\n")
+        log = self.folder / f"{stem}.log"
+        with open(log, "w") as out:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=out,
+                                  stderr=subprocess.STDOUT)
+        text = log.read_text()
+        if done.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|Simulation interrupted", text,
+                                             re.IGNORECASE | re.MULTILINE):
+            raise SimulationError(f"{stem}: ngspice failed, see {log}")
+        return spice.read_figures(text)
+
+    def table(self, name, columns):
+        """A plain table that a deck echoed line by line."""
+        path = self.folder / name
+        rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+        if not rows or any(len(row) != columns for row in rows):
+            raise SimulationError(f"{path} is empty or ragged")
+        values = np.array(rows, dtype=float)
+        if not np.all(np.isfinite(values)):
+            raise SimulationError(f"{path} holds a value that is not finite")
+        return values
+
+    def data(self, name, columns, complex_values=False):
+        return spice.load_wrdata(self.folder / name, columns, complex_values)
+
+
+def kit_models():
+    return pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models"
+
+
+def device_paths(netlist, subckt, model, terminal, node):
+    """Instance names in one subcircuit whose given terminal sits on the given node."""
+    body = re.search(rf"^\.subckt\s+{subckt}\b.*?^\.ends", netlist, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not body:
+        raise SystemExit(f"run.py: no subcircuit {subckt} in the netlist")
+    text = re.sub(r"\n\+", " ", body.group(0))
+    names = []
+    for line in text.splitlines():
+        fields = line.split(";")[0].split()
+        if not fields or not fields[0].lower().startswith("x"):
+            continue
+        nodes = [field for field in fields[1:] if "=" not in field]
+        if nodes and nodes[-1] == model and nodes[terminal] == node:
+            names.append(fields[0].lower())
+    return names
+
+
+def emit(name, value, digits=4):
+    if value is None or not math.isfinite(value):
+        raise SimulationError(f"{name} has no finite value")
+    print(f"{name} = {value:.{digits}g}")
+
+
+def target(celsius):
+    return trim.I0 * (celsius + 273.15) / 300.15
+
+
+# TRIM
+
+def trim_sample(run):
+    figures = run.deck("trim", vsup=1.5, tcorner=27, vtest=0.4, rtest=1e-3, **run.bits(16))
+    reading = figures["itest_code16"]
+    result = trim.trim_code(reading)
+    run.code = result.code
+    run.reading = reading
+    emit("itest_code16_ua", reading * 1e6)
+    print(f"trim_code = {result.code}")
+    print(f"trim_reject = {int(result.reject)}")
+    return result
+
+
+def check_draw(run, figures):
+    """The measurement deck read itest at code 16 again; a different draw gives a different reading."""
+    again = figures["itest_check"]
+    drift = abs(again / run.reading - 1)
+    emit("draw_drift_ppm", drift * 1e6)
+    if drift > 1e-5:
+        raise SimulationError(f"the measurement saw another mismatch draw (itest {run.reading} then {again})")
+
+
+# BENCHES
+
+def bench_rf(run):
+    trim_sample(run)
+    figures = run.deck("rf")
+    check_draw(run, figures)
+    iq1 = figures["q1_ma"] * 1e-3
+    emit("q1_ma", iq1 * 1e3)
+    emit("q1_err_pct", abs(iq1 / (4 * target(run.temp)) - 1) * 100)
+    emit("q1_over_replica", figures["q1_over_replica"])
+    emit("supply_ma", figures["supply_ma"])
+
+    wide = two_port(run.data("sp_wide.txt", 5, complex_values=True))
+    band = two_port(run.data("sp_band.txt", 5, complex_values=True))
+    freq, s = wide
+    emit("s21_db", float(rf.value_at(freq, rf.db20(s[:, 1, 0]), F0_HZ)))
+    emit("s11_band_db", float(rf.band_worst_max(band[0], rf.db20(band[1][:, 0, 0]), *BAND_HZ)))
+    emit("s22_db", float(rf.value_at(freq, rf.db20(s[:, 1, 1]), F0_HZ)))
+    emit("k_min", float(np.min(rf.rollett_k(s))))
+    emit("mu_min", float(np.min(rf.mu(s))))
+
+    run.deck("rf_noise")
+    gain = run.data("gain.txt", 2)
+    noise = run.data("noise.txt", 2)
+    nf = rf.noise_figure_db(noise[:, 1] ** 2, gain[:, 1])
+    emit("nf_db", float(np.interp(F0_HZ, noise[:, 0], nf)))
+
+
+def two_port(table):
+    """S11, S21, S12, S22 columns as the rf deck writes them, as (freq, s[n, 2, 2])."""
+    freq = table[:, 0].real
+    s = np.empty((len(freq), 2, 2), dtype=complex)
+    s[:, 0, 0], s[:, 1, 0], s[:, 0, 1], s[:, 1, 1] = table[:, 1:].T
+    return freq, s
+
+
+def bench_iref(run):
+    untrimmed = run.reading if hasattr(run, "reading") else None
+    result = trim_sample(run)
+    figures = run.deck("iref")
+    check_draw(run, figures)
+
+    code16 = run.table("code16.txt", 3)
+    pins = {round(row[0], 2): row for row in code16}
+    held = pins[0.4]
+    emit("itest_over_iref", held[1] / held[2])
+    emit("untrimmed_pct", (TEST_RATIO * held[1] / trim.I0 - 1) * 100)
+    codes = {trim.trim_code(pins[pin][1]).code for pin in (0.3, 0.4, 0.6)}
+    print(f"pin_code_spread = {max(codes) - min(codes)}")
+
+    grid = run.table("grid.txt", 3)
+    errors = [abs(current / target(celsius) - 1) for _, celsius, current in grid]
+    emit("err_pct", max(errors) * 100)
+    worst = grid[int(np.argmax(errors))]
+    print(f"err_worst_vdd = {worst[0]:.3g}")
+    print(f"err_worst_temp = {worst[1]:.3g}")
+    del untrimmed, result
+
+
+TEST_RATIO = trim.TEST_RATIO
+
+
+def bench_startup(run):
+    trim_sample(run)
+    settle = []
+    power = None
+    for ramp in RAMPS_US:
+        stop = ramp + SETTLE_WINDOW_US
+        tag = f"startup_{ramp:g}us"
+        figures = run.deck("startup", tag=tag, tramp=f"{ramp}u", tstop=f"{stop}u")
+        check_draw(run, figures)
+        wave = run.data("startup.txt", 3)
+        time, iref, supply = wave[:, 0], wave[:, 1], -wave[:, 2]
+        band = abs(iref / target(run.temp) - 1) > 0.05
+        outside = time[band]
+        last = outside[-1] if len(outside) else 0.0
+        if last >= time[-1] * 0.999:
+            last = time[-1]
+        settle.append(max(0.0, last * 1e6 - ramp))
+        emit(f"t_settle_{ramp:g}us_ramp_us", settle[-1])
+        if ramp == RAMPS_US[0]:
+            tail = time > time[-1] - 2e-6
+            power = run.vdd * float(np.mean(supply[tail])) * 1e3
+    emit("t_settle_us", max(settle))
+    emit("p_mw", power)
+
+
+def bench_stress(run):
+    trim_sample(run)
+    devices = spice.flatten_lv_devices(run.netlist_text + "\n" + "\n".join(
+        (ROOT / level).read_text() for level in LEVELS), "osalna", "xdut",
+        port_nets=dict(rfin="rfin", rfout="rfout", trim0="trim0", trim1="trim1", trim2="trim2",
+                       trim3="trim3", trim4="trim4", itest="itest", vdd="vdd", gnd="0"))
+    nodes = sorted({node for _, _, terminals in devices for node in terminals.values()} - {"0"})
+    vectors = " ".join(f"v({node})" for node in nodes)
+    (run.folder / "stress_saves.inc").write_text(f"save {vectors}\n")
+    (run.folder / "stress_write.inc").write_text(f"wrdata stress.txt {vectors}\n")
+    worst = (0.0, "", ("", ""), 0)
+    for code in (0, 16, 31):
+        for held in (True, False):
+            tag = f"stress_code{code}_{'held' if held else 'open'}"
+            run.deck("stress", tag=tag, rtest=1e-3 if held else 1e9, vtest=0.3, **run.bits(code))
+            wave = run.data("stress.txt", len(nodes) + 1)
+            waves = {node: wave[:, k + 1] for k, node in enumerate(nodes)}
+            found = spice.max_terminal_voltage(devices, waves)
+            if found[0] > worst[0]:
+                worst = found
+    emit("lv_max_v", worst[0])
+    print(f"* worst lv device {worst[1]} between {worst[2][0]} and {worst[2][1]}")
+
+
+def bench_tid(run):
+    trim_sample(run)
+    figures = run.deck("tid")
+    check_draw(run, figures)
+    before, after = figures["iq1_before"], figures["iq1_after"]
+    emit("current_shift_pct", abs(after / before - 1) * 100)
+    emit("s21_shift_db", abs(figures["s21_after_db"] - figures["s21_before_db"]))
+    emit("s21_after_db", figures["s21_after_db"])
+
+
+def bench_helper(run):
+    trim_sample(run)
+    probed = run.folder / "cells_probed.spice"
+    probed.write_text(insert_loop_probe(run.netlist_text))
+    figures = run.deck("helper", netlist=probed)
+    check_draw(run, figures)
+    voltage = run.data("tian_voltage.txt", 2, complex_values=True)
+    current = run.data("tian_current.txt", 2, complex_values=True)
+    gain = loop.double_injection(voltage[:, 1], current[:, 1])
+    emit("dc_loop_gain_db", float(rf.db20(gain[0])))
+    emit("pm_deg", loop.phase_margin_deg(voltage[:, 0].real, gain))
+
+
+def insert_loop_probe(netlist):
+    """Break the replica loop at the helper's gate with a voltage and a current probe."""
+    body = re.search(r"^\.subckt\s+bias_dist\b.*?^\.ends", netlist, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not body:
+        raise SimulationError("no bias_dist in the netlist")
+    text = body.group(0)
+    helpers = device_paths(netlist, "bias_dist", "sg13_lv_pmos", terminal=1, node="iref")
+    if len(helpers) != 1:
+        raise SimulationError(f"expected one lv PMOS with its gate on iref in bias_dist, found {helpers}")
+    lines = re.sub(r"\n\+", " ", text).splitlines()
+    out = []
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0].lower() == helpers[0]:
+            fields[2] = "tian_gate"
+            line = " ".join(fields)
+        if line.lower().startswith(".ends"):
+            out += ["vtian iref tian_gate dc 0 ac 1", "itian 0 tian_gate dc 0 ac 0"]
+        out.append(line)
+    return netlist.replace(text, "\n".join(out))
+
+
+def bench_iip3(run):
+    trim_sample(run)
+    spacing = 20e6
+    f1, f2 = F0_HZ - spacing / 2, F0_HZ + spacing / 2
+    pin = -30.0
+    amp = source_emf(pin)
+    resolution = spacing / 2
+    figures = run.deck("iip3", tag="two_tone", amp1=amp, amp2=amp, f1=f1, f2=f2,
+                       tstop=f"{20 + 1e9 / resolution:g}n")
+    check_draw(run, figures)
+    wave = run.data("output.txt", 2)
+    emit("iip3_dbm", rf.iip3_from_two_tone(wave[:, 0], wave[:, 1], f1, f2, pin, f_res=resolution))
+
+    levels = np.arange(-35.0, 5.0, 5.0)
+    pout = []
+    for level in levels:
+        run.deck("iip3", tag=f"tone_{level:g}dbm", amp1=source_emf(level), amp2=0, f1=F0_HZ, f2=F0_HZ,
+                 tstop="20n")
+        wave = run.data("output.txt", 2)
+        freq, amplitude = rf.spectrum(wave[:, 0], wave[:, 1], 100e6)
+        pout.append(rf.dbm_from_vpeak(rf.tone_amplitude(freq, amplitude, F0_HZ)))
+    emit("p1db_dbm", rf.p1db_dbm(levels, np.array(pout)))
+
+
+def source_emf(dbm, resistance=50.0):
+    """Peak EMF of a source that delivers dbm into a matched load."""
+    return 2 * math.sqrt(2 * resistance * 1e-3 * 10 ** (dbm / 10))
+
+
+BENCH = {
+    "helper": bench_helper,
+    "iip3": bench_iip3,
+    "rf": bench_rf,
+    "iref": bench_iref,
+    "startup": bench_startup,
+    "stress": bench_stress,
+    "tid": bench_tid,
+}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCH:
+        raise SystemExit(f"usage: run.py {{{'|'.join(BENCH)}}}")
+    run = Run()
+    try:
+        BENCH[argv[1]](run)
+    except (SimulationError, ValueError, KeyError, OSError) as failure:
+        print(f"run.py: {failure}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

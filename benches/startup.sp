@@ -1,0 +1,15 @@
+osalna start-up from every node at 0 V after trim
+
+.include fixture.inc
+vsupply vdd 0 dc {vsup} pwl(0 0 {tramp} {vsup})
+rsource rfin 0 50
+rload rfout 0 50
+
+.control
+.include draw_check.inc
+.include saves.inc
+tran 20n $&tstop uic
+.include probes.inc
+wrdata startup.txt iref i(vsupply)
+.endc
+.end

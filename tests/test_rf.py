@@ -1,0 +1,300 @@
+import math
+
+import numpy as np
+import pytest
+
+from osalna import rf
+
+K_BOLTZMANN = 1.380649e-23
+
+
+def two_port(s11, s12, s21, s22, points=3):
+    s = np.array([[s11, s12], [s21, s22]], dtype=complex)
+    return np.repeat(s[None, :, :], points, axis=0)
+
+
+# LEVELS
+
+def test_levels():
+    assert rf.db20(10.0) == pytest.approx(20.0)
+    assert rf.db20(-0.5j) == pytest.approx(-6.0206, abs=1e-4)
+    assert rf.db10(np.array([2.0, 100.0])) == pytest.approx([3.0103, 20.0], abs=1e-4)
+    assert rf.dbm_from_vpeak(1.0) == pytest.approx(10.0)  # 10 mW
+    assert rf.dbm_from_vpeak(math.sqrt(2) * 0.2236068, r=50.0) == pytest.approx(0.0, abs=1e-5)
+    assert rf.dbm_from_vpeak(1.0, r=100.0) == pytest.approx(10.0 - 3.0103, abs=1e-4)
+
+
+@pytest.mark.parametrize("function", [rf.db20, rf.db10, rf.dbm_from_vpeak])
+def test_levels_reject_bad_input(function):
+    for bad in ([], [1.0, math.nan], None):
+        with pytest.raises(ValueError):
+            function(bad)
+
+
+# STABILITY
+
+def test_matched_3db_attenuator():
+    a = 1 / math.sqrt(2)
+    s = two_port(0, a, a, 0)
+    assert rf.rollett_k(s) == pytest.approx([1.25] * 3)  # (1 + a^4) / (2 a^2)
+    assert rf.mu(s) == pytest.approx([2.0] * 3)  # 1 / a^2
+
+
+def test_unilateral_amplifier():
+    s = two_port(0.5, 0, 4.0, -0.25j)
+    assert np.isinf(rf.rollett_k(s)).all()
+    assert rf.mu(s) == pytest.approx([4.0] * 3)  # 1 / |S22|
+
+
+def test_potentially_unstable():
+    s = two_port(0.9, 0.1, 5.0, 0.9)
+    # delta = 0.81 - 0.5 = 0.31
+    assert rf.rollett_k(s) == pytest.approx([(1 - 0.81 - 0.81 + 0.31**2) / 1.0] * 3)
+    assert rf.mu(s) == pytest.approx([0.19 / (abs(0.9 - 0.31 * 0.9) + 0.5)] * 3)
+    assert (rf.rollett_k(s) < 1).all()
+
+
+def test_stability_rejects_bad_shape_and_nan():
+    with pytest.raises(ValueError):
+        rf.rollett_k(np.zeros((3, 2, 3)))
+    with pytest.raises(ValueError):
+        rf.mu(np.zeros((0, 2, 2)))
+    s = two_port(0.1, 0.1, 2, 0.1)
+    s[1, 0, 0] = np.nan
+    with pytest.raises(ValueError):
+        rf.rollett_k(s)
+
+
+# BANDS
+
+FREQ = np.array([5.70, 5.725, 5.76, 5.80, 5.84, 5.875, 5.90]) * 1e9
+BAND = (5.725e9, 5.875e9)
+
+
+@pytest.mark.parametrize("position", [1, 3, 5])
+@pytest.mark.parametrize("worst, other", [(-9.0, -20.0), (-20.0, -30.0)])
+def test_worst_max_in_band(position, worst, other):
+    values = np.full(FREQ.size, other)
+    values[2] = other - 1.0
+    values[position] = worst
+    values[0] = values[-1] = 0.0  # out of band, larger than all
+    assert rf.band_worst_max(FREQ, values, *BAND) == worst
+
+
+@pytest.mark.parametrize("position", [1, 3, 5])
+def test_worst_min_in_band(position):
+    values = np.full(FREQ.size, 2.0)
+    values[4] = 1.5
+    values[position] = 1.1
+    values[0] = values[-1] = 0.5
+    assert rf.band_worst_min(FREQ, values, *BAND) == 1.1
+
+
+def test_worst_of_two_unequal_values_both_orders():
+    freq = np.array([1.0, 2.0])
+    assert rf.band_worst_max(freq, [-10.0, -12.0], 1.0, 2.0) == -10.0
+    assert rf.band_worst_max(freq, [-12.0, -10.0], 1.0, 2.0) == -10.0
+    assert rf.band_worst_min(freq, [1.3, 1.1], 1.0, 2.0) == 1.1
+    assert rf.band_worst_min(freq, [1.1, 1.3], 1.0, 2.0) == 1.1
+
+
+def test_band_edges_inclusive_and_outside_excluded():
+    values = np.arange(FREQ.size, dtype=float)
+    assert list(rf.in_band(FREQ, values, *BAND)) == [1.0, 2.0, 3.0, 4.0, 5.0]
+    just_outside = np.array([5.725e9 - 1.0, 5.8e9, 5.875e9 + 1.0])
+    assert list(rf.in_band(just_outside, [9.0, 1.0, 9.0], *BAND)) == [1.0]
+
+
+def test_band_failures():
+    with pytest.raises(ValueError):
+        rf.in_band(FREQ, np.zeros(FREQ.size), 6.0e9, 7.0e9)
+    with pytest.raises(ValueError):
+        rf.in_band(FREQ, np.zeros(FREQ.size - 1), *BAND)
+    with pytest.raises(ValueError):
+        rf.band_worst_max([], [], *BAND)
+    with pytest.raises(ValueError):
+        rf.band_worst_min(FREQ, np.where(FREQ == 5.8e9, np.nan, 1.0), *BAND)
+    with pytest.raises(ValueError):
+        rf.in_band(FREQ, np.zeros(FREQ.size), BAND[1], BAND[0])
+    with pytest.raises(ValueError):
+        rf.band_worst_max(FREQ, np.full(FREQ.size, 0.1j), *BAND)
+
+
+def test_value_at():
+    freq = np.array([1e9, 2e9, 4e9])
+    values = np.array([10.0, 20.0, 0.0])
+    assert rf.value_at(freq, values, 1.5e9) == pytest.approx(15.0)
+    assert rf.value_at(freq, values, 3e9) == pytest.approx(10.0)
+    assert rf.value_at(freq, values, 4e9) == pytest.approx(0.0)
+    for outside in (0.99e9, 4.01e9):
+        with pytest.raises(ValueError):
+            rf.value_at(freq, values, outside)
+    with pytest.raises(ValueError):
+        rf.value_at(freq, values[:2], 1.5e9)
+
+
+# NOISE FIGURE
+
+def test_noiseless_circuit_is_0_db():
+    assert rf.noise_figure_db(0.0, 3.0) == 0.0
+
+
+def test_shunt_resistor_is_3_db():
+    # 50 ohm shunt on a 50 ohm source at 290 K: gain 1/2, R's noise divided by Rs || R
+    rs = r = 50.0
+    gain = r / (rs + r)
+    out_noise = 4 * K_BOLTZMANN * 290.0 * r * (rs / (rs + r)) ** 2
+    assert rf.noise_figure_db(out_noise, gain) == pytest.approx(3.0103, abs=1e-4)
+
+
+def test_noise_figure_scales_with_rs_and_t0():
+    out_noise = 4 * K_BOLTZMANN * 290.0 * 50.0
+    assert rf.noise_figure_db(out_noise, 1.0) == pytest.approx(3.0103, abs=1e-4)
+    assert rf.noise_figure_db(out_noise, 1.0, rs=100.0) == pytest.approx(10 * math.log10(1.5), abs=1e-4)
+    assert rf.noise_figure_db(out_noise, 1.0, t0=580.0) == pytest.approx(10 * math.log10(1.5), abs=1e-4)
+    assert rf.noise_figure_db(np.array([0.0, out_noise]), np.array([2.0, 1.0])) == pytest.approx([0.0, 3.0103], abs=1e-4)
+
+
+def test_noise_figure_failures():
+    for noise, gain in (([], []), (math.nan, 1.0), (1e-18, 0.0), (-1e-18, 1.0), (np.ones(3), np.ones(2))):
+        with pytest.raises(ValueError):
+            rf.noise_figure_db(noise, gain)
+
+
+# SPECTRUM AND IIP3
+
+F_RES = 10e6
+F1, F2 = 579 * F_RES, 580 * F_RES  # 5.79 and 5.80 GHz, 10 MHz apart
+
+
+def time_points(periods=2, per_cycle=64, uniform=False, seed=1):
+    """Transient-like time points: ngspice steps that vary by a factor of 2."""
+    step = 1.0 / (F2 * per_cycle)
+    count = int(periods / F_RES / step * 1.5) + 10
+    rng = np.random.default_rng(seed)
+    steps = np.full(count, step) if uniform else step * rng.uniform(0.5, 1.0, count)
+    t = np.concatenate([[0.0], np.cumsum(steps)])
+    return t[t <= periods / F_RES + 0.3 / F_RES]
+
+
+def cubic(v, a1, a3):
+    return a1 * v + a3 * v**3
+
+
+def test_spectrum_of_two_tones():
+    t = time_points(uniform=True)
+    v = 0.3 + 0.2 * np.cos(2 * np.pi * F1 * t) + 0.05 * np.sin(2 * np.pi * F2 * t + 0.4)
+    freq, amp = rf.spectrum(t, v, F_RES)
+    assert freq[1] - freq[0] == pytest.approx(F_RES / 2)
+    assert rf.tone_amplitude(freq, amp, 0.0) == pytest.approx(0.3, rel=1e-3)
+    assert rf.tone_amplitude(freq, amp, F1) == pytest.approx(0.2, rel=2e-3)
+    assert rf.tone_amplitude(freq, amp, F2) == pytest.approx(0.05, rel=2e-3)
+    assert rf.tone_amplitude(freq, amp, F1 + F_RES / 2) < 1e-4
+
+
+@pytest.mark.parametrize("uniform", [True, False])
+def test_iip3_of_cubic_matches_hand_value(uniform):
+    a1, a3 = 5.0, -0.5
+    amplitude_iip3 = math.sqrt(4 / 3 * abs(a1 / a3))
+    x = 0.05
+    amplitude = x * amplitude_iip3
+    t = time_points(per_cycle=200, uniform=uniform)
+    vin = amplitude * (np.cos(2 * np.pi * F1 * t) + np.cos(2 * np.pi * F2 * t))
+    vout = cubic(vin, a1, a3)
+    pin = rf.dbm_from_vpeak(amplitude)
+
+    iip3 = rf.iip3_from_two_tone(t, vout, F1, F2, pin)
+
+    # the fundamental compresses by 1 - 3 x^2, which shifts the extrapolation
+    exact = rf.dbm_from_vpeak(amplitude_iip3) + 10 * math.log10(1 - 3 * x**2)
+    assert iip3 == pytest.approx(exact, abs=0.005)
+    assert iip3 == pytest.approx(rf.dbm_from_vpeak(amplitude_iip3), abs=0.05)
+    assert rf.iip3_from_two_tone(t, vout, F2, F1, pin) == pytest.approx(iip3, abs=1e-9)
+
+
+@pytest.mark.parametrize("upper_side", [False, True])
+def test_iip3_takes_the_worse_side(upper_side):
+    t = time_points(per_cycle=100, uniform=True)
+    tone_in = 0.01
+    vout = tone_in * 10 * (np.cos(2 * np.pi * F1 * t) + np.cos(2 * np.pi * F2 * t))
+    weak, strong = 1e-4, 1e-3
+    im3_low, im3_high = (weak, strong) if upper_side else (strong, weak)
+    vout += im3_low * np.cos(2 * np.pi * (2 * F1 - F2) * t)
+    vout += im3_high * np.cos(2 * np.pi * (2 * F2 - F1) * t)
+    pin = rf.dbm_from_vpeak(tone_in)
+    expected = pin + 20 * math.log10(0.1 / strong) / 2
+    assert rf.iip3_from_two_tone(t, vout, F1, F2, pin) == pytest.approx(expected, abs=0.01)
+
+
+def test_iip3_dbm():
+    assert rf.iip3_dbm(-30.0, -14.0, -74.0) == pytest.approx(0.0)
+    assert rf.iip3_dbm(-30.0, -74.0, -14.0) == pytest.approx(-60.0)
+
+
+def test_spectrum_failures():
+    t = time_points(periods=2)
+    v = np.cos(2 * np.pi * F1 * t)
+    short = t < 0.9 / F_RES
+    with pytest.raises(ValueError):
+        rf.spectrum(t[short], v[short], F_RES)
+    bad = v.copy()
+    bad[10] = np.nan
+    with pytest.raises(ValueError):
+        rf.spectrum(t, bad, F_RES)
+    with pytest.raises(ValueError):
+        rf.spectrum([], [], F_RES)
+    with pytest.raises(ValueError):
+        rf.spectrum(t, v[:-1], F_RES)
+    with pytest.raises(ValueError):
+        rf.spectrum(t[::-1], v, F_RES)
+
+
+def test_missing_tone_fails():
+    t = time_points(periods=1, per_cycle=8, uniform=True)
+    freq, amp = rf.spectrum(t, np.cos(2 * np.pi * F1 * t), F_RES)
+    with pytest.raises(ValueError):
+        rf.tone_amplitude(freq, amp, freq[-1] + F_RES)
+    with pytest.raises(ValueError):
+        rf.tone_amplitude([], [], F1)
+    with pytest.raises(ValueError):
+        rf.iip3_from_two_tone(t, np.cos(2 * np.pi * F1 * t), F1, F1 + 1200 * F_RES, 0.0, f_res=F_RES)
+
+
+def test_incoherent_tones_fail():
+    t = time_points(periods=2)
+    with pytest.raises(ValueError):
+        rf.iip3_from_two_tone(t, np.cos(2 * np.pi * F1 * t), 5.79e9, 5.81e9, -30.0)
+
+
+# COMPRESSION
+
+def test_p1db_of_cubic():
+    a1, a3 = 5.0, -0.5
+    amplitude_p1db = math.sqrt((1 - 10 ** (-1 / 20)) * 4 / 3 * abs(a1 / a3))
+    amplitude = np.geomspace(0.01, 3.0, 400)
+    fundamental = a1 * amplitude + 0.75 * a3 * amplitude**3
+    pin = rf.dbm_from_vpeak(amplitude)
+    pout = rf.dbm_from_vpeak(fundamental)
+    assert rf.p1db_dbm(pin, pout) == pytest.approx(rf.dbm_from_vpeak(amplitude_p1db), abs=0.02)
+    order = np.arange(pin.size)[::-1]
+    assert rf.p1db_dbm(pin[order], pout[order]) == pytest.approx(rf.p1db_dbm(pin, pout))
+
+
+def test_p1db_interpolates():
+    pin = np.array([-30.0, -25.0, -20.0, -15.0, -10.0])
+    pout = pin + np.array([15.0, 15.0, 15.0, 14.5, 13.5])
+    assert rf.p1db_dbm(pin, pout) == pytest.approx(-12.5)
+
+
+def test_p1db_failures():
+    pin = np.linspace(-40, 0, 9)
+    with pytest.raises(ValueError):
+        rf.p1db_dbm(pin, pin + 15.0)
+    with pytest.raises(ValueError):
+        rf.p1db_dbm(pin, pin[:-1])
+    with pytest.raises(ValueError):
+        rf.p1db_dbm([], [])
+    pout = pin + 15.0
+    pout[3] = np.nan
+    with pytest.raises(ValueError):
+        rf.p1db_dbm(pin, pout)

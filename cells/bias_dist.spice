@@ -10,7 +10,7 @@ xqr4 iref base gnd gnd npn13G2 Nx=1
 * HELPER
 * The replica's collector drives the follower's gate, so the loop sets the
 * follower's source to the base voltage that sinks iref.
-xmh gnd iref helper helper sg13_lv_pmos w=40u l=0.2u ng=8 as=11.6p ad=11.6p ps=84u pd=84u    ; VSG near 0.5 V, replica VCE above 0.3 V
+xmh gnd iref helper helper sg13_lv_pmos w=80u l=0.13u ng=16 as=23.2p ad=23.2p ps=169u pd=169u    ; wide and short for a low VSG, replica VCE 0.34 to 0.41 V
 xcg iref gnd cap_cmim w=108u l=108u    ; 17.5 pF, dominant pole of the loop
 
 * PULL-UP REFERENCE

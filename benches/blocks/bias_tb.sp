@@ -58,7 +58,7 @@ xcr3 a cbase 0 0 npn13G2 Nx=1
 xcr4 a cbase 0 0 npn13G2 Nx=1
 vbreak b a dc 0 ac 0
 ibreak 0 a dc 0 ac 0
-xcmh 0 b chelper chelper sg13_lv_pmos w=40u l=0.2u ng=8 as=11.6p ad=11.6p ps=84u pd=84u
+xcmh 0 b chelper chelper sg13_lv_pmos w=80u l=0.13u ng=16 as=23.2p ad=23.2p ps=169u pd=169u
 xccg b 0 cap_cmim w=108u l=108u
 xcmp0 cgate cgate vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=2.9p ad=2.9p ps=21.2u pd=21.2u
 xcrp1 cgate ccascode 0 rppd w=1u l=92u

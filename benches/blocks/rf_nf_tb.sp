@@ -29,8 +29,6 @@ noise v(rfout) vsource lin 1 5.8g 5.8g
 setplot noise1
 let nf_db = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))
 print nf_db
-setplot noise2
-print inoise_total onoise_total
 ac lin 1 5.8g 5.8g
 let gain_emf_db = db(v(rfout))
 let s21_db = db(2*v(rfout))

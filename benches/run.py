@@ -159,11 +159,15 @@ def trim_sample(run):
 
 
 def check_draw(run, figures):
-    """The measurement deck read itest at code 16 again; a different draw gives a different reading."""
+    """The measurement deck read itest at code 16 again; a different draw gives a different reading.
+
+    Another draw moves itest by several percent (the pair alone has 2.75% sigma), while the
+    same draw repeats it to within the solver's tolerance, which was under 10 ppm.
+    """
     again = figures["itest_check"]
     drift = abs(again / run.reading - 1)
     emit("draw_drift_ppm", drift * 1e6)
-    if drift > 1e-5:
+    if drift > 1e-3:
         raise SimulationError(f"the measurement saw another mismatch draw (itest {run.reading} then {again})")
 
 

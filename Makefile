@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := rf iref startup helper stress tid iip3
 
-.PHONY: all typical test pytest signoff pending clean
+.PHONY: all typical test pytest signoff pending plots clean
 
 all:
 
@@ -27,6 +27,10 @@ signoff:
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# Datasheet plot from the rf runs of the last whole sign-off run.
+plots:
+	$(PYTHON) doc/plots.py build/signoff/osalna/spec/rf doc/s_parameters.png
 
 clean:
 	rm -rf build

@@ -16,5 +16,6 @@ wrdata gain.txt gain
 noise v(rfout) vsource lin 3 5.79g 5.81g
 setplot noise1
 wrdata noise.txt onoise_spectrum
+.include draw_check.inc
 .endc
 .end

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Trim the sample from its own itest reading, then run one bench's decks on it."""
-
 import math
 import os
 import pathlib
@@ -13,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from osalna import loop, rf, spice, trim  # noqa: E402
+from osalna import bias, loop, rf, spice, trim  # noqa: E402
 
 BENCHES = ROOT / "benches"
 LEVELS = ["cells/coils.spice", "cells/osalna_core.spice", "cells/osalna.spice"]
@@ -140,10 +138,6 @@ def emit(name, value, digits=4):
     print(f"{name} = {value:.{digits}g}")
 
 
-def target(celsius):
-    return trim.I0 * (celsius + 273.15) / 300.15
-
-
 # TRIM
 
 def trim_sample(run):
@@ -158,7 +152,7 @@ def trim_sample(run):
     return result
 
 
-def check_draw(run, figures):
+def check_draw(run, figures, name="draw_drift_ppm"):
     """The measurement deck read itest at code 16 again; a different draw gives a different reading.
 
     Another draw moves itest by several percent (the pair alone has 2.75% sigma), while the
@@ -166,7 +160,7 @@ def check_draw(run, figures):
     """
     again = figures["itest_check"]
     drift = abs(again / run.reading - 1)
-    emit("draw_drift_ppm", drift * 1e6)
+    emit(name, drift * 1e6)
     if drift > 1e-3:
         raise SimulationError(f"the measurement saw another mismatch draw (itest {run.reading} then {again})")
 
@@ -179,7 +173,7 @@ def bench_rf(run):
     check_draw(run, figures)
     iq1 = figures["q1_ma"] * 1e-3
     emit("q1_ma", iq1 * 1e3)
-    emit("q1_err_pct", abs(iq1 / (4 * target(run.temp)) - 1) * 100)
+    emit("q1_err_pct", abs(iq1 / (4 * float(bias.ptat_target(run.temp))) - 1) * 100)
     emit("q1_over_replica", figures["q1_over_replica"])
     emit("supply_ma", figures["supply_ma"])
 
@@ -192,7 +186,7 @@ def bench_rf(run):
     emit("k_min", float(np.min(rf.rollett_k(s))))
     emit("mu_min", float(np.min(rf.mu(s))))
 
-    run.deck("rf_noise")
+    check_draw(run, run.deck("rf_noise"), "noise_draw_drift_ppm")
     gain = run.data("gain.txt", 2)
     noise = run.data("noise.txt", 2)
     nf = rf.noise_figure_db(noise[:, 1] ** 2, gain[:, 1])
@@ -208,8 +202,7 @@ def two_port(table):
 
 
 def bench_iref(run):
-    untrimmed = run.reading if hasattr(run, "reading") else None
-    result = trim_sample(run)
+    trim_sample(run)
     figures = run.deck("iref")
     check_draw(run, figures)
 
@@ -217,20 +210,16 @@ def bench_iref(run):
     pins = {round(row[0], 2): row for row in code16}
     held = pins[0.4]
     emit("itest_over_iref", held[1] / held[2])
-    emit("untrimmed_pct", (TEST_RATIO * held[1] / trim.I0 - 1) * 100)
+    emit("untrimmed_pct", (trim.TEST_RATIO * held[1] / trim.I0 - 1) * 100)
     codes = {trim.trim_code(pins[pin][1]).code for pin in (0.3, 0.4, 0.6)}
     print(f"pin_code_spread = {max(codes) - min(codes)}")
 
     grid = run.table("grid.txt", 3)
-    errors = [abs(current / target(celsius) - 1) for _, celsius, current in grid]
-    emit("err_pct", max(errors) * 100)
-    worst = grid[int(np.argmax(errors))]
+    error, index = bias.worst_error(grid[:, 1], grid[:, 2])
+    emit("err_pct", error * 100)
+    worst = grid[index]
     print(f"err_worst_vdd = {worst[0]:.3g}")
     print(f"err_worst_temp = {worst[1]:.3g}")
-    del untrimmed, result
-
-
-TEST_RATIO = trim.TEST_RATIO
 
 
 def bench_startup(run):
@@ -241,15 +230,11 @@ def bench_startup(run):
         stop = ramp + SETTLE_WINDOW_US
         tag = f"startup_{ramp:g}us"
         figures = run.deck("startup", tag=tag, tramp=f"{ramp}u", tstop=f"{stop}u")
-        check_draw(run, figures)
+        check_draw(run, figures, f"draw_drift_{ramp:g}us_ramp_ppm")
         wave = run.data("startup.txt", 3)
         time, iref, supply = wave[:, 0], wave[:, 1], -wave[:, 2]
-        band = abs(iref / target(run.temp) - 1) > 0.05
-        outside = time[band]
-        last = outside[-1] if len(outside) else 0.0
-        if last >= time[-1] * 0.999:
-            last = time[-1]
-        settle.append(max(0.0, last * 1e6 - ramp))
+        target = float(bias.ptat_target(run.temp))
+        settle.append(bias.settle_time(time, iref, target, ramp * 1e-6) * 1e6)
         emit(f"t_settle_{ramp:g}us_ramp_us", settle[-1])
         if ramp == RAMPS_US[0]:
             tail = time > time[-1] - 2e-6

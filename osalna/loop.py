@@ -1,6 +1,6 @@
-"""Loop gain from a voltage and a current injection at one break point."""
-
 import numpy as np
+
+from osalna.checks import finite
 
 
 def double_injection(tv, ti):
@@ -48,9 +48,4 @@ def phase_margin_deg(freq, gain):
 
 
 def _complex_array(values, name):
-    values = np.asarray(values, dtype=complex)
-    if values.size == 0:
-        raise ValueError(f"{name} is empty")
-    if not np.all(np.isfinite(values)):
-        raise ValueError(f"{name} holds a value that is not finite")
-    return values
+    return finite(values, name).astype(complex)

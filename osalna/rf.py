@@ -1,26 +1,8 @@
 import numpy as np
 
+from osalna.checks import checked as _checked, finite as _finite
+
 BOLTZMANN = 1.380649e-23  # J/K
-
-
-# INPUT CHECKS
-
-def _checked(values, name):
-    array = np.asarray(values)
-    if array.size == 0:
-        raise ValueError(f"{name} is empty")
-    if not np.issubdtype(array.dtype, np.number):
-        raise ValueError(f"{name} is not numeric")
-    if np.isnan(array).any():
-        raise ValueError(f"{name} contains NaN")
-    return array
-
-
-def _finite(values, name):
-    array = _checked(values, name)
-    if not np.isfinite(array).all():
-        raise ValueError(f"{name} is not finite")
-    return array
 
 
 def _scalar(value, name):

@@ -1,0 +1,176 @@
+Design review
+=============
+
+The plan was reviewed before design work, by readers who had only the specification and
+the plan and worked concrete cases through it by hand. Every finding below held for the
+plan, and the plan was fixed before the first circuit. The outcome column gives what the
+covering run showed on the first circuit: the schematic netlists after trim, from
+``signoff run signoff/osalna.toml`` on the circuits of commit c2edf4a, unless it says
+otherwise. Nothing here comes from an extracted layout or from the model, which are not
+built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 28 22 18 20
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+     - outcome
+   * - R1
+     - high
+     - With no x25 step between the DAC and the replica, Q1 ran at 160 uA, so gm was
+       6 mS, S11 about -6 dB and S21 24 dB short at tt.
+     - The DAC feeds the replica's collector directly through an sg13_hv cascode, and
+       I0 is the replica current (875 uA).
+     - rf prints Q1's current; project row q1_current at every corner.
+     - Met. Worst 5.37% from 3.5 mA x T/300.15 K (ss_cold), limit 10%.
+   * - R2
+     - high
+     - An npn copy of the replica for itest carried a 14% sigma into iref, so a sample
+       with itest/iref of 1.12 ended 11% low.
+     - itest is a second sg13_lv PMOS leg set at 1/8 width on the same bits, with its
+       own sg13_hv cascode.
+     - iref row, 40 samples at tt, ss_cold and ff_hot, with itest/iref at code 16
+       printed for each sample.
+     - Met. Worst error after trim 2.73% (ss_cold, sample 36). itest/iref lay between
+       0.1247 and 0.1252 over the 120 samples.
+   * - R3
+     - high
+     - A 1 against 8 instance pair had 5.1% sigma, and at ss_cold a quarter to nearly
+       half of 40-sample runs held a reject, which stopped the bench.
+     - Pair of 4 and 32 instances; rppd sized 4% above I0 at the centre of the trim
+       range; benches apply the nearest end code on a reject and print trim_reject.
+     - iref_untrimmed at three corners; trim tests at 0.80, 0.81 and 1.34 I0.
+     - Untrimmed -10.0% to +23.0% over 120 samples, inside the range of -19.5% to
+       +34.7%, and no sample printed trim_reject = 1. The trim tests pass.
+   * - R4
+     - medium
+     - An npn copy read -2.4 uA with itest at 0 V, and an lv PMOS copy saw 1.5 V there.
+     - The tester holds itest at 0.4 V (0.3 to 0.6 V) and the copy has an sg13_hv
+       cascode.
+     - iref bench reads itest at 0.3, 0.4 and 0.6 V and compares the codes; lv_stress
+       with itest held at 0.3 V.
+     - All 120 samples gave the same code at the three pin voltages. lv_stress worst
+       1.035 V (ff_hot), limit 1.32 V.
+   * - R5
+     - high
+     - Nothing set the gain: the matched stage into a Q = 15 tank gave 40 to 57 dB, an
+       IIP3 near -40 dBm, a marginal K and a large model error.
+     - RL across Lc sets S21 at 15 to 16 dB at tt and damps the tank.
+     - rf at tt; stability and model_s21 at every corner; iip3.
+     - S21 15.70 dB at tt and 15.35 to 16.02 dB over the corners; least K 444; IIP3
+       -7.96 dBm. model_s21 is not built yet and is on the pending list.
+   * - R6
+     - medium
+     - Q1 against a single replica instance had 10 to 15% sigma that the trim never
+       sees, about 3 dB of S21 in the worst of 40 samples.
+     - Replica of 4 instances at Q1's density against Q1's 16.
+     - rf prints Q1's current for every sample of the ss_cold run; s21_mismatch.
+     - Q1 over four times the replica spread from 0.86 to 1.07 over the 40 samples;
+       S21 at least 14.91 dB, limit 10 dB.
+   * - R7
+     - medium
+     - At ss_hot with five times the base current, an RB sized at -40 C dropped 0.59 V
+       and the helper's pull-up lost its headroom.
+     - RB of 2.5 kohm (at most 4.5 kohm); pull-up sized for 85 C.
+     - tid at every corner; make target for ten times, recorded.
+     - tid met at every corner (Q1 at most 0.63%, S21 at most 0.40 dB). The make
+       target for ten times is not built yet and is on the pending list.
+   * - R8
+     - high
+     - On a 1 us ramp, with the helper's gate decoupled to vdd and its source near 0 V,
+       the helper saw nearly 1.65 V from gate to drain.
+     - Helper gate decoupled to gnd; lv PMOS drains that can fall near 0 V sit behind
+       sg13_hv cascodes; start-up acts below vdd = 1.0 V.
+     - lv_stress with the 1 us ramp at every corner, codes 0, 16 and 31, itest held at
+       0.3 V and open.
+     - Met. Worst 1.035 V (ff_hot), limit 1.32 V.
+   * - R9
+     - medium
+     - A 2.5 mA follower clipped at -8 dBm, so IIP3 stayed under -10 dBm once S21 passed
+       17 dB.
+     - Q4 at 3.5 mA and S21 held at 15 to 16 dB.
+     - iip3 at tt with P1dB printed.
+     - IIP3 -7.96 dBm, input P1dB -19.4 dBm at tt.
+   * - R10
+     - medium
+     - The replica's VCE (0.35 V) is not Q1's (0.4 to 0.9 V), and with self-heating Q1
+       was expected 1.7 to 5.2% above the ratio.
+     - The matching claim is dropped and the offset budgeted in gm and power.
+     - rf prints Q1's current over the replica's ratio at each corner's supply (1.35,
+       1.5 and 1.65 V).
+     - Q1 ran 3 to 5% below the ratio instead (0.953 to 0.967), because the coil
+       model's 5.8 GHz series resistance on Le also drops DC. The q1_current row holds.
+   * - R11
+     - medium
+     - The PTAT pair's own base currents are not helped, so at ss_hot five times the
+       base current moves the reference by about 2.5%.
+     - The tid project row bounds Q1's current shift at 3%; a follower for the pair's
+       bases is the mend if it misses.
+     - tid at ss_hot.
+     - Met without the mend. Q1's shift was at most 0.63% over the corners.
+   * - R12
+     - medium
+     - A planted slip that stopped the reference made the trim reject and the bench
+       exit non-zero, which is a crash and not a catch.
+     - Benches exit non-zero only when a simulation fails; a reject applies the end
+       code and the rows judge the result.
+     - The ptat_ref fault must fail spec:startup with a value.
+     - Caught. With the slip the trim rejects, code 31 is applied and startup reads
+       40 us, the whole window, against 20 us.
+   * - R13
+     - low
+     - The second circuit fault was a slip in the model, which is not a circuit.
+     - Both circuit faults are SPICE slips; the Cbe slip moves the model's S21 as well.
+     - Both fault entries caught.
+     - Both caught (spec:startup and spec:s11). The model's side waits for the model.
+   * - R14
+     - low
+     - With Le of 90 to 180 pH the unextracted ground return of about 0.1 nH was as
+       large as Le.
+     - Le is a 0.3 nH coil plus 0.1 nH of estimated ground return in its model.
+     - s11 at every corner.
+     - Met. Worst -14.7 dB (ff_cold), limit -8 dB.
+   * - R15
+     - low
+     - The CPU table left out tid and put the two-tone run 3 to 7 times low.
+     - Table redone: about 3,000 CPU seconds plus iip3.
+     - CI's wall time, read from its log.
+     - The whole sign-off run took 6.4 minutes of wall time and 20 minutes of CPU on
+       8 cores, faults included.
+   * - R16
+     - low
+     - A series base resistor on Q4 does not cure a negative output resistance, and K
+       fails only with an undamped tank.
+     - The stopper is left to the design; RL damps the tank and the stability row
+       decides.
+     - stability at every corner.
+     - Met with no stopper. Least K 444, least mu 1.07.
+
+A second reading of the plan
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 28 22 18 20
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+     - outcome
+   * - S1
+     - high
+     - No planned run holds S21, NF, S11 and K to their limits on the extracted core.
+       The one rf configuration judges the schematic, and the drawn core's
+       configuration has no RF row, so layout capacitance at b1, e1 and c2 could take a
+       corner below two binding limits with every row passing.
+     - The drawn core's configuration (kind analog) runs the rf bench on the whole
+       macro with the extracted core at all five corners and repeats the s21, nf, s11
+       and stability rows there. s21_mismatch stays on the schematic.
+     - The drawn core's configuration.
+     - Not built yet. The rule stands in the pending row for the drawn core.

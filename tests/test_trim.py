@@ -77,7 +77,7 @@ def test_trim_error_is_value_error():
 # LOG READING
 
 def test_read_itest_from_file_and_text():
-    path = CASES / "itest_code16.log"
+    path = CASES / "itest_code16_log.txt"
     assert read_itest(path) == pytest.approx(1.09375e-4)
     assert read_itest(str(path)) == pytest.approx(1.09375e-4)
     assert read_itest(path.read_text()) == pytest.approx(1.09375e-4)
@@ -118,7 +118,7 @@ def test_cli_prints_code_and_reject():
     assert done.returncode == 0
     assert done.stdout.split("\n")[:2] == ["code = 31", "trim_reject = 1"]
 
-    done = run_cli(str(CASES / "itest_code16.log"))
+    done = run_cli(str(CASES / "itest_code16_log.txt"))
     assert done.returncode == 0
     assert "code = 16" in done.stdout and "trim_reject = 0" in done.stdout
 

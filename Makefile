@@ -7,11 +7,17 @@ BENCHES := rf iref startup helper stress tid iip3
 
 all:
 
-# Typical-corner benches and their table (spec/table.md under build/signoff).
+# Typical-corner benches side by side, one ngspice thread each, and their tables
+# (spec/table.md under build/signoff/osalna.sim.BENCH).
 typical:
-	@for bench in $(BENCHES); do \
-	  signoff sim signoff/osalna.toml $$bench --corner tt --samples 0 || exit 1; \
-	done
+	@start=$$(date +%s); \
+	$(MAKE) --no-print-directory -j $(words $(BENCHES)) $(addprefix typical-,$(BENCHES)) || exit 1; \
+	echo "typical: wall time $$(( $$(date +%s) - start )) s"
+
+typical-%:
+	@mkdir -p build; signoff sim signoff/osalna.toml $* --corner tt --samples 0 > build/typical.$*.txt 2>&1 \
+	  || { cat build/typical.$*.txt; exit 1; }
+	@cat build/typical.$*.txt
 
 test: pytest signoff pending
 
@@ -20,8 +26,10 @@ pytest:
 
 signoff:
 	@for config in $(CONFIGS); do \
+	  begun=$$(date +%s); \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
+	  echo "signoff run $$config took $$(( $$(date +%s) - begun )) s"; \
 	done
 
 pending:

@@ -1,14 +1,24 @@
 * MACRO FIRST
 * Its instance comes before every other device with mismatch, so the trim
 * reading and the measurement see the same draw.
-xdut rfin rfout trim0 trim1 trim2 trim3 trim4 itest vdd 0 osalna
+xdut rfin rfout trim0 trim1 trim2 trim3 trim4 itest vdd vss vsse vsso osalna
+
+* PACKAGE
+* Estimates of the bond wires and package paths. The supply comes in on
+* node supply, and the ports and the tester reference node 0, the board.
+lpkg_vdd supply vdd_pkg 1n
+rpkg_vdd vdd_pkg vdd 0.2
+lpkg_vss vss 0 0.1n
+lpkg_vsse vsse 0 0.1n
+lpkg_vsso vsso 0 0.1n
 
 * CODE
-et0 trim0 0 vdd 0 {b0}
-et1 trim1 0 vdd 0 {b1}
-et2 trim2 0 vdd 0 {b2}
-et3 trim3 0 vdd 0 {b3}
-et4 trim4 0 vdd 0 {b4}
+* Driven by the chip's own logic between vdd and vss
+et0 trim0 vss vdd vss {b0}
+et1 trim1 vss vdd vss {b1}
+et2 trim2 vss vdd vss {b2}
+et3 trim3 vss vdd vss {b3}
+et4 trim4 vss vdd vss {b4}
 
 * TESTER PIN
 * rtest is 1 mohm while the tester holds itest and 1 Gohm when the pin is open.
@@ -16,7 +26,7 @@ vtest itest_t 0 {vtest}
 rtest itest itest_t {rtest}
 
 * PAD RING ESD
-xesd_in_vdd vdd rfin 0 diodevdd_2kv
-xesd_in_vss vdd rfin 0 diodevss_2kv
-xesd_out_vdd vdd rfout 0 diodevdd_2kv
-xesd_out_vss vdd rfout 0 diodevss_2kv
+xesd_in_vdd vdd rfin vss diodevdd_2kv
+xesd_in_vss vdd rfin vss diodevss_2kv
+xesd_out_vdd vdd rfout vss diodevdd_2kv
+xesd_out_vss vdd rfout vss diodevss_2kv

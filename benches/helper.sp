@@ -3,7 +3,7 @@ osalna replica loop gain at the helper's gate after trim
 * of bias_dist between the replica's collector and the helper's gate.
 
 .include fixture.inc
-vsupply vdd 0 {vsup}
+vsupply supply 0 {vsup}
 rsource rfin 0 50
 rload rfout 0 50
 

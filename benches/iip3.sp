@@ -1,7 +1,7 @@
 osalna two-tone linearity after trim
 
 .include fixture.inc
-vsupply vdd 0 {vsup}
+vsupply supply 0 {vsup}
 vtone1 tone 0 dc 0 sin(0 {amp1} {f1})
 vtone2 source tone dc 0 sin(0 {amp2} {f2})
 rsource source rfin 50

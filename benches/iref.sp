@@ -1,7 +1,7 @@
 osalna reference current over supply and temperature after trim
 
 .include fixture.inc
-vsupply vdd 0 {vsup}
+vsupply supply 0 {vsup}
 rsource rfin 0 50
 rload rfout 0 50
 

@@ -1,7 +1,7 @@
 osalna S-parameters after trim
 
 .include fixture.inc
-vsupply vdd 0 {vsup}
+vsupply supply 0 {vsup}
 vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vport2 rfout 0 dc 0 ac 1 portnum 2 z0 50
 

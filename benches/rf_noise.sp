@@ -3,7 +3,7 @@ osalna noise figure after trim
 * with T0 = 290 K, because .noise refers the source to the circuit temperature.
 
 .include fixture.inc
-vsupply vdd 0 {vsup}
+vsupply supply 0 {vsup}
 vsource source 0 dc 0 ac 1
 rsource source rfin 50 noisy=0
 rload rfout 0 50 noisy=0

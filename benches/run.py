@@ -86,14 +86,16 @@ class Run:
         stem = tag or name
         deck = self.folder / f"{stem}.cir"
         deck.write_text("\n".join(lines) + "\n")
+        # ngspice's notes on stderr can land inside a line of stdout, so the two are kept apart
         log = self.folder / f"{stem}.log"
-        with open(log, "w") as out:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=out,
-                                  stderr=subprocess.STDOUT)
+        errors = self.folder / f"{stem}.err"
+        with open(log, "w") as out, open(errors, "w") as err:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=out, stderr=err)
         text = log.read_text()
-        if done.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|Simulation interrupted", text,
+        both = text + errors.read_text()
+        if done.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|Simulation interrupted", both,
                                              re.IGNORECASE | re.MULTILINE):
-            raise SimulationError(f"{stem}: ngspice failed, see {log}")
+            raise SimulationError(f"{stem}: ngspice failed, see {log} and {errors}")
         return spice.read_figures(text)
 
     def table(self, name, columns):
@@ -183,6 +185,7 @@ def bench_rf(run):
     emit("s21_db", float(rf.value_at(freq, rf.db20(s[:, 1, 0]), F0_HZ)))
     emit("s11_band_db", float(rf.band_worst_max(band[0], rf.db20(band[1][:, 0, 0]), *BAND_HZ)))
     emit("s22_db", float(rf.value_at(freq, rf.db20(s[:, 1, 1]), F0_HZ)))
+    emit("s12_db", float(rf.value_at(freq, rf.db20(s[:, 0, 1]), F0_HZ)))
     emit("k_min", float(np.min(rf.rollett_k(s))))
     emit("mu_min", float(np.min(rf.mu(s))))
 
@@ -248,7 +251,8 @@ def bench_stress(run):
     devices = spice.flatten_lv_devices(run.netlist_text + "\n" + "\n".join(
         (ROOT / level).read_text() for level in LEVELS), "osalna", "xdut",
         port_nets=dict(rfin="rfin", rfout="rfout", trim0="trim0", trim1="trim1", trim2="trim2",
-                       trim3="trim3", trim4="trim4", itest="itest", vdd="vdd", gnd="0"))
+                       trim3="trim3", trim4="trim4", itest="itest", vdd="vdd", vss="vss", vsse="vsse",
+                       vsso="vsso"))
     nodes = sorted({node for _, _, terminals in devices for node in terminals.values()} - {"0"})
     vectors = " ".join(f"v({node})" for node in nodes)
     (run.folder / "stress_saves.inc").write_text(f"save {vectors}\n")

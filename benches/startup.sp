@@ -1,7 +1,7 @@
 osalna start-up from every node at 0 V after trim
 
 .include fixture.inc
-vsupply vdd 0 dc {vsup} pwl(0 0 {tramp} {vsup})
+vsupply supply 0 dc {vsup} pwl(0 0 {tramp} {vsup})
 rsource rfin 0 50
 rload rfout 0 50
 

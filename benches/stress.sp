@@ -1,7 +1,7 @@
 osalna lv device voltage over a 1 us power-up ramp
 
 .include fixture.inc
-vsupply vdd 0 dc {vsup} pwl(0 0 1u {vsup})
+vsupply supply 0 dc {vsup} pwl(0 0 1u {vsup})
 rsource rfin 0 50
 rload rfout 0 50
 

@@ -2,7 +2,7 @@ osalna base current times 5 after trim
 * vbic_ibei scales the ideal base current of every npn13G2 in the kit.
 
 .include fixture.inc
-vsupply vdd 0 {vsup}
+vsupply supply 0 {vsup}
 vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vport2 rfout 0 dc 0 ac 1 portnum 2 z0 50
 

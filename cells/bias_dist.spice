@@ -1,42 +1,39 @@
-.subckt bias_dist iref rfbias vcas vbn vdd gnd
+.subckt bias_dist iref rfbias vcas vbn vdd vss
 
 * REPLICA
 * Four instances at the density of Q1, collector on iref.
-xqr1 iref base gnd gnd npn13G2 Nx=1
-xqr2 iref base gnd gnd npn13G2 Nx=1
-xqr3 iref base gnd gnd npn13G2 Nx=1
-xqr4 iref base gnd gnd npn13G2 Nx=1
+xqr1 iref base vss vss npn13G2 Nx=1
+xqr2 iref base vss vss npn13G2 Nx=1
+xqr3 iref base vss vss npn13G2 Nx=1
+xqr4 iref base vss vss npn13G2 Nx=1
 
 * HELPER
 * The replica's collector drives the follower's gate, so the loop sets the
 * follower's source to the base voltage that sinks iref.
-xmh gnd iref helper helper sg13_lv_pmos w=80u l=0.13u ng=16 as=23.2p ad=23.2p ps=169u pd=169u    ; wide and short for a low VSG, replica VCE 0.34 to 0.41 V
-xcg iref gnd cap_cmim w=108u l=108u    ; 17.5 pF, dominant pole of the loop
+xmh vss iref helper helper sg13_lv_pmos w=80u l=0.13u ng=16 as=23.2p ad=23.2p ps=169u pd=169u    ; wide and short for a low VSG, replica VCE 0.34 to 0.41 V
+xcg iref vss cap_cmim w=108u l=108u    ; 17.5 pF, dominant pole of the loop
 
 * PULL-UP REFERENCE
 * The reference is vdd less one VSG across rppd, so it starts with the supply
 * and needs no start-up. It moves with vdd and the rppd corner, which only
 * shifts the helper's own share of the pull-up.
 xmp0 gate gate vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=2.9p ad=2.9p ps=21.2u pd=21.2u
-xrp1 gate cascode gnd rppd w=1u l=92u    ; 24 kohm
-xrp2 cascode gnd gnd rppd w=1u l=54u     ; 14 kohm, cascode gate near 0.35 V
+xrp1 gate cascode vss rppd w=1u l=92u    ; 24 kohm
+xrp2 cascode vss vss rppd w=1u l=54u     ; 14 kohm, cascode gate near 0.35 V
 
 * PULL-UP
 xmp1 drain gate vdd vdd sg13_lv_pmos w=100u l=0.5u ng=20 as=29p ad=29p ps=212u pd=212u    ; 10 times the reference
 xmc1 helper cascode drain drain sg13_hv_pmos w=100u l=0.45u ng=10 as=29p ad=29p ps=206u pd=206u    ; wide for a low saturation voltage
 
 * DISTRIBUTION
-xrb helper rfbias gnd rppd w=1u l=9.45u      ; RB, 2.5 kohm
-xrr helper base gnd rppd w=1u l=38.3u        ; 4 RB for the replica
-xrn helper vbn gnd rppd w=1u l=9.45u         ; 2.5 kohm for the 16 sink instances
-xcn vbn gnd cap_cmim w=40u l=40u
+xrb helper rfbias vss rppd w=1u l=9.45u      ; RB, 2.5 kohm
+xrr helper base vss rppd w=1u l=38.3u        ; 4 RB for the replica
+xrn helper vbn vss rppd w=1u l=9.45u         ; 2.5 kohm for the 16 sink instances
+xcn vbn vss cap_cmim w=40u l=40u
 
 * CASCODE BASE
 * Q2's base sits within 0.1 V of vdd at 1.35 V and -40 C, so it is fed from
-* vdd through a resistor and never from a current source.
-xrc vdd vcas gnd rppd w=1u l=7.5u            ; 2 kohm
-xcc vcas gnd cap_cmim w=50u l=50u
-
-* WIRE LOADS
-xwrf rfbias gnd cparasitic c=20f    ; estimate, RB to Q1's base
+* vdd through a resistor and never from a current source. Its decoupling sits
+* at Q2's bases in lna_stage.
+xrc vdd vcas vss rppd w=1u l=7.5u            ; 2 kohm
 .ends bias_dist

@@ -1,17 +1,17 @@
-.subckt trim_dac vpg trim0 trim1 trim2 trim3 trim4 iref itest vdd gnd
+.subckt trim_dac vpg trim0 trim1 trim2 trim3 trim4 iref itest vdd vss
 * Junction areas: as = ad = 0.29u x w, ps = pd = 2 x (w + ng x 0.29u)
 
 * BIT INVERTERS
 xinp0 on0 trim0 vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xinn0 on0 trim0 gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xinn0 on0 trim0 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xinp1 on1 trim1 vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xinn1 on1 trim1 gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xinn1 on1 trim1 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xinp2 on2 trim2 vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xinn2 on2 trim2 gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xinn2 on2 trim2 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xinp3 on3 trim3 vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xinn3 on3 trim3 gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xinn3 on3 trim3 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xinp4 on4 trim4 vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xinn4 on4 trim4 gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xinn4 on4 trim4 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
 * IREF LEGS
 xfix sumi vpg vdd vdd sg13_lv_pmos w=768u l=4u ng=384 as=222.7p ad=222.7p ps=1759u pd=1759u    ; 48 units of the mirror device, 2u fingers
@@ -26,7 +26,6 @@ xswi2 sumi on2 legi2 legi2 sg13_hv_pmos w=48u l=0.45u ng=8 as=13.92p ad=13.92p p
 xswi3 sumi on3 legi3 legi3 sg13_hv_pmos w=96u l=0.45u ng=16 as=27.84p ad=27.84p ps=201.3u pd=201.3u
 xswi4 sumi on4 legi4 legi4 sg13_hv_pmos w=192u l=0.45u ng=32 as=55.68p ad=55.68p ps=402.6u pd=402.6u    ; 6u fingers, about 50 mV drop at 16 units
 xcasi iref vc sumi sumi sg13_hv_pmos w=960u l=0.45u ng=96 as=278.4p ad=278.4p ps=1976u pd=1976u    ; wide, so vgs stays near threshold
-xcwi sumi gnd cparasitic c=5f    ; estimated wire load
 
 * ITEST LEGS
 * One 2u finger for every eight of the iref set, so the 1/8 ratio keeps finger
@@ -43,12 +42,11 @@ xswt2 sumt on2 legt2 legt2 sg13_hv_pmos w=6u l=0.45u ng=1 as=1.74p ad=1.74p ps=1
 xswt3 sumt on3 legt3 legt3 sg13_hv_pmos w=12u l=0.45u ng=2 as=3.48p ad=3.48p ps=25.16u pd=25.16u
 xswt4 sumt on4 legt4 legt4 sg13_hv_pmos w=24u l=0.45u ng=4 as=6.96p ad=6.96p ps=50.32u pd=50.32u
 xcast itest vc sumt sumt sg13_hv_pmos w=120u l=0.45u ng=12 as=34.8p ad=34.8p ps=247u pd=247u
-xcwt sumt gnd cparasitic c=5f    ; estimated wire load
 
 * CASCODE BIAS
 * A quarter unit through a diode at the cascodes' density puts the legs' drains
 * at the bias leg's drain, and vc follows the PTAT current.
 xmb nbias vpg vdd vdd sg13_lv_pmos w=4u l=4u ng=2 as=1.16p ad=1.16p ps=9.16u pd=9.16u
 xmbc vc vc nbias nbias sg13_hv_pmos w=3.75u l=0.45u ng=1 as=1.087p ad=1.087p ps=8.08u pd=8.08u
-xrc vc gnd gnd rppd w=0.5u l=108u b=0    ; vc near 0.2 V at 27 C
+xrc vc vss vss rppd w=0.5u l=108u b=0    ; vc near 0.2 V at 27 C
 .ends

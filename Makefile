@@ -1,23 +1,29 @@
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(PYTHON)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := rf iref startup helper stress tid iip3
 
-.PHONY: all typical test pytest signoff pending plots clean
+.PHONY: all gds typical crossings test pytest signoff pending plots layout-plot clean
 
-all:
+all: gds
 
-# Typical-corner benches side by side, one ngspice thread each, and their tables
-# (spec/table.md under build/signoff/osalna.sim.BENCH).
+# The drawn core, from its klayout.db script and the kit's PCells
+gds:
+	$(LAYOUT_PYTHON) layout/osalna_core.py build/gds/osalna_core.gds
+
+# Typical-corner benches side by side, one ngspice thread each; the table is
+# build/signoff/osalna.sim/spec/table.md.
 typical:
-	@start=$$(date +%s); \
-	$(MAKE) --no-print-directory -j $(words $(BENCHES)) $(addprefix typical-,$(BENCHES)) || exit 1; \
-	echo "typical: wall time $$(( $$(date +%s) - start )) s"
+	signoff sim signoff/osalna.toml $(BENCHES) --corner tt --samples 0 -j $(words $(BENCHES)) \
+	  --out build/signoff/osalna.sim
 
-typical-%:
-	@mkdir -p build; signoff sim signoff/osalna.toml $* --corner tt --samples 0 > build/typical.$*.txt 2>&1 \
-	  || { cat build/typical.$*.txt; exit 1; }
-	@cat build/typical.$*.txt
+# Each block's shortest bench at the crossings of the ranges (outside CI).
+CROSSINGS := ss_cold,ff_hot_low,tt_passives_fast,tt_passives_slow
+crossings:
+	@mkdir -p build
+	signoff sim benches/crossings.toml rf iref startup helper --corner $(CROSSINGS) --samples 0 -j 8 \
+	  --out build/crossings > build/crossings.txt 2>&1; status=$$?; cat build/crossings.txt; exit $$status
 
 test: pytest signoff pending
 

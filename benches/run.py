@@ -15,6 +15,7 @@ from osalna import bias, loop, rf, spice, trim  # noqa: E402
 
 BENCHES = ROOT / "benches"
 LEVELS = ["cells/coils.spice", "cells/osalna_core.spice", "cells/osalna.spice"]
+CORE = "osalna_core"
 KIT_OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 RAMPS_US = (1.0, 100.0)
 SETTLE_WINDOW_US = 40.0
@@ -50,14 +51,24 @@ class Run:
         lines.append("set num_threads=1")
         (self.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
+    @property
+    def extracted(self):
+        """True where the netlist holds the core as one flat, extracted subcircuit."""
+        return has_subckt(self.netlist_text, CORE) and not has_subckt(self.netlist_text, "lna_stage")
+
+    @property
+    def levels(self):
+        """The level files that the netlist does not define already."""
+        return [level for level in LEVELS
+                if not (self.extracted and level.endswith(f"{CORE}.spice"))]
+
     def _write_probes(self):
         """Sum the collector currents of Q1 and of the replica from the kit's device vectors."""
-        q1 = device_paths(self.netlist_text, "lna_stage", "npn13G2", terminal=1, node="b1")
-        replica = device_paths(self.netlist_text, "bias_dist", "npn13G2", terminal=0, node="iref")
-        if len(q1) != 16 or len(replica) != 4:
-            raise SystemExit(f"run.py: found {len(q1)} Q1 and {len(replica)} replica instances, expected 16 and 4")
-        q1_vectors = [f"@q.xdut.xcore.xlna.{name}.qnpn13g2[ic]" for name in q1]
-        replica_vectors = [f"@q.xdut.xcore.xbias.{name}.qnpn13g2[ic]" for name in replica]
+        if not (has_subckt(self.netlist_text, CORE) or has_subckt(self.netlist_text, "lna_stage")):
+            return
+        q1, replica = core_transistors(self.netlist_text, self.extracted)
+        q1_vectors = [f"@q.xdut.xcore.{path}.qnpn13g2[ic]" for path in q1]
+        replica_vectors = [f"@q.xdut.xcore.{path}.qnpn13g2[ic]" for path in replica]
         probes = [f"let iq1 = {' + '.join(q1_vectors)}", f"let iref = {' + '.join(replica_vectors)}"]
         (self.folder / "probes.inc").write_text("\n".join(probes) + "\n")
         saves = ["save " + " ".join(q1_vectors + replica_vectors) + " i(vsupply)"]
@@ -66,18 +77,23 @@ class Run:
     def bits(self, code):
         return {f"b{bit}": (code >> bit) & 1 for bit in range(5)}
 
-    def deck(self, name, tag=None, netlist=None, **params):
-        """Write one deck with the run's header, cells and parameters, run it, return its figures."""
+    def deck(self, name, tag=None, netlist=None, replace=None, **params):
+        """Write one deck with the run's header, cells and parameters, run it, return its figures.
+
+        replace maps tokens of the deck's body to the text that stands for them in this run.
+        """
         values = dict(vsup=self.vdd, tcorner=self.temp, vtest=0.4, rtest=1e9, **self.bits(self.code))
         values.update(params)
         body = (BENCHES / f"{name}.sp").read_text().splitlines()
         title, body = body[0], body[1:]
         lines = [title, f".include {self.header}", f".include {netlist or self.netlist}"]
-        lines += [f".include {ROOT / level}" for level in LEVELS]
+        lines += [f".include {ROOT / level}" for level in self.levels]
         lines.append(f".include {kit_models() / 'sg13g2_esd.lib'}")
         lines += [f".param {key}={value}" for key, value in values.items()]
         lines += [f".csparam {key}={{{key}}}" for key in values]
         for line in body:
+            for token, text in (replace or {}).items():
+                line = line.replace(token, text)
             match = re.match(r"\s*\.include\s+(\S+)\s*$", line)
             if match and not match.group(1).startswith("/"):
                 local = BENCHES / match.group(1)
@@ -117,21 +133,48 @@ def kit_models():
     return pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models"
 
 
-def device_paths(netlist, subckt, model, terminal, node):
-    """Instance names in one subcircuit whose given terminal sits on the given node."""
+def has_subckt(netlist, name):
+    return re.search(rf"^\.subckt\s+{name}\b", netlist, re.IGNORECASE | re.MULTILINE) is not None
+
+
+def subckt_body(netlist, subckt):
     body = re.search(rf"^\.subckt\s+{subckt}\b.*?^\.ends", netlist, re.IGNORECASE | re.MULTILINE | re.DOTALL)
     if not body:
         raise SystemExit(f"run.py: no subcircuit {subckt} in the netlist")
-    text = re.sub(r"\n\+", " ", body.group(0))
+    return body.group(0)
+
+
+def device_paths(netlist, subckt, model, terminal, node):
+    """Instance names in one subcircuit whose given terminal sits on the given node."""
+    text = re.sub(r"\n\+", " ", subckt_body(netlist, subckt))
     names = []
     for line in text.splitlines():
         fields = line.split(";")[0].split()
         if not fields or not fields[0].lower().startswith("x"):
             continue
         nodes = [field for field in fields[1:] if "=" not in field]
-        if nodes and nodes[-1] == model and nodes[terminal] == node:
+        if nodes and nodes[-1].lower() == model.lower() and nodes[terminal].lower() == node:
             names.append(fields[0].lower())
     return names
+
+
+def core_transistors(netlist, extracted):
+    """Paths below the core of Q1's 16 and the replica's 4 npn13G2 instances.
+
+    In the schematic they sit in lna_stage and bias_dist. The extracted core is one flat
+    subcircuit, in which Q1 is every npn13G2 with its base on b1 and the replica every
+    npn13G2 with its collector on iref.
+    """
+    if extracted:
+        q1 = device_paths(netlist, CORE, "npn13G2", terminal=1, node="b1")
+        replica = device_paths(netlist, CORE, "npn13G2", terminal=0, node="iref")
+    else:
+        q1 = ["xlna." + name for name in device_paths(netlist, "lna_stage", "npn13G2", terminal=1, node="b1")]
+        replica = ["xbias." + name for name in device_paths(netlist, "bias_dist", "npn13G2", terminal=0,
+                                                             node="iref")]
+    if len(q1) != 16 or len(replica) != 4:
+        raise SystemExit(f"run.py: found {len(q1)} Q1 and {len(replica)} replica instances, expected 16 and 4")
+    return q1, replica
 
 
 def emit(name, value, digits=4):
@@ -249,7 +292,7 @@ def bench_startup(run):
 def bench_stress(run):
     trim_sample(run)
     devices = spice.flatten_lv_devices(run.netlist_text + "\n" + "\n".join(
-        (ROOT / level).read_text() for level in LEVELS), "osalna", "xdut",
+        (ROOT / level).read_text() for level in run.levels), "osalna", "xdut",
         port_nets=dict(rfin="rfin", rfout="rfout", trim0="trim0", trim1="trim1", trim2="trim2",
                        trim3="trim3", trim4="trim4", itest="itest", vdd="vdd", vss="vss", vsse="vsse",
                        vsso="vsso"))
@@ -284,8 +327,9 @@ def bench_tid(run):
 def bench_helper(run):
     trim_sample(run)
     probed = run.folder / "cells_probed.spice"
-    probed.write_text(insert_loop_probe(run.netlist_text))
-    figures = run.deck("helper", netlist=probed)
+    text, where = insert_loop_probe(run.netlist_text, run.extracted)
+    probed.write_text(text)
+    figures = run.deck("helper", netlist=probed, replace={"BREAK.": where})
     check_draw(run, figures)
     voltage = run.data("tian_voltage.txt", 2, complex_values=True)
     current = run.data("tian_current.txt", 2, complex_values=True)
@@ -294,26 +338,29 @@ def bench_helper(run):
     emit("pm_deg", loop.phase_margin_deg(voltage[:, 0].real, gain))
 
 
-def insert_loop_probe(netlist):
-    """Break the replica loop at the helper's gate with a voltage and a current probe."""
-    body = re.search(r"^\.subckt\s+bias_dist\b.*?^\.ends", netlist, re.IGNORECASE | re.MULTILINE | re.DOTALL)
-    if not body:
-        raise SimulationError("no bias_dist in the netlist")
-    text = body.group(0)
-    helpers = device_paths(netlist, "bias_dist", "sg13_lv_pmos", terminal=1, node="iref")
-    if len(helpers) != 1:
-        raise SimulationError(f"expected one lv PMOS with its gate on iref in bias_dist, found {helpers}")
+def insert_loop_probe(netlist, extracted):
+    """Break the replica loop at the helper's gate with a voltage and a current probe.
+
+    In the schematic the helper is one device in bias_dist. In the extracted core every
+    finger is a device of its own, so the probe goes in front of every finger's gate.
+    Returns the probed netlist and the path of the subcircuit that holds the probe.
+    """
+    subckt, where = (CORE, "xdut.xcore.") if extracted else ("bias_dist", "xdut.xcore.xbias.")
+    text = subckt_body(netlist, subckt)
+    helpers = device_paths(netlist, subckt, "sg13_lv_pmos", terminal=1, node="iref")
+    if not helpers or (not extracted and len(helpers) != 1):
+        raise SimulationError(f"expected the helper's lv PMOS with its gate on iref in {subckt}, found {helpers}")
     lines = re.sub(r"\n\+", " ", text).splitlines()
     out = []
     for line in lines:
         fields = line.split()
-        if fields and fields[0].lower() == helpers[0]:
+        if fields and fields[0].lower() in helpers:
             fields[2] = "tian_gate"
             line = " ".join(fields)
         if line.lower().startswith(".ends"):
             out += ["vtian iref tian_gate dc 0 ac 1", "itian 0 tian_gate dc 0 ac 0"]
         out.append(line)
-    return netlist.replace(text, "\n".join(out))
+    return netlist.replace(text, "\n".join(out)), where
 
 
 def bench_iip3(run):
@@ -340,12 +387,21 @@ def bench_iip3(run):
     emit("p1db_dbm", rf.p1db_dbm(levels, np.array(pout)))
 
 
+def bench_core(run):
+    """The drawn core alone: its reference at code 16 against I0 x T/300.15 K."""
+    figures = run.deck("core")
+    reading = figures["itest_code16"]
+    emit("itest_code16_ua", reading * 1e6)
+    emit("iref_ratio", trim.TEST_RATIO * reading / float(bias.ptat_target(run.temp)))
+
+
 def source_emf(dbm, resistance=50.0):
     """Peak EMF of a source that delivers dbm into a matched load."""
     return 2 * math.sqrt(2 * resistance * 1e-3 * 10 ** (dbm / 10))
 
 
 BENCH = {
+    "core": bench_core,
     "helper": bench_helper,
     "iip3": bench_iip3,
     "rf": bench_rf,

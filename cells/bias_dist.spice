@@ -11,7 +11,11 @@ xqr4 iref base vss vss npn13G2 Nx=1
 * The replica's collector drives the follower's gate, so the loop sets the
 * follower's source to the base voltage that sinks iref.
 xmh vss iref helper helper sg13_lv_pmos w=80u l=0.13u ng=16 as=23.2p ad=23.2p ps=169u pd=169u    ; wide and short for a low VSG, replica VCE 0.34 to 0.41 V
-xcg iref vss cap_cmim w=108u l=108u    ; 17.5 pF, dominant pole of the loop
+* 17.5 pF in four, since one MIM may hold at most 5625 um2
+xcg1 iref vss cap_cmim w=54u l=54u    ; dominant pole of the loop
+xcg2 iref vss cap_cmim w=54u l=54u
+xcg3 iref vss cap_cmim w=54u l=54u
+xcg4 iref vss cap_cmim w=54u l=54u
 
 * PULL-UP REFERENCE
 * The reference is vdd less one VSG across rppd, so it starts with the supply
@@ -29,7 +33,7 @@ xmc1 helper cascode drain drain sg13_hv_pmos w=100u l=0.45u ng=10 as=29p ad=29p 
 xrb helper rfbias vss rppd w=1u l=9.45u      ; RB, 2.5 kohm
 xrr helper base vss rppd w=1u l=38.3u        ; 4 RB for the replica
 xrn helper vbn vss rppd w=1u l=9.45u         ; 2.5 kohm for the 16 sink instances
-xcn vbn vss cap_cmim w=40u l=40u
+xcn vss vbn cap_cmim w=40u l=40u    ; bottom plate on vbn, where its substrate capacitance only adds decoupling
 
 * CASCODE BASE
 * Q2's base sits within 0.1 V of vdd at 1.35 V and -40 C, so it is fed from

@@ -30,5 +30,10 @@ xq5_14 emitter vbn vsso vss npn13G2 Nx=1
 xq5_15 emitter vbn vsso vss npn13G2 Nx=1
 xq5_16 emitter vbn vsso vss npn13G2 Nx=1
 
-xcout emitter rfout cap_cmim w=45u l=45u    ; 3 pF, 9 ohm at 5.8 GHz
+* OUTPUT
+* The series resistor keeps the output lossy where the follower's impedance turns
+* inductive above 10 GHz, which holds K above 1 with the layout's emitter-collector
+* capacitance across Q1. It costs about 1.2 dB of S21 and lifts S22.
+xrout emitter output vss rsil w=3u l=3u    ; 10 ohm
+xcout output rfout cap_cmim w=45u l=45u    ; 3 pF, 9 ohm at 5.8 GHz
 .ends ef_buffer

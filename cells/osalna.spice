@@ -17,7 +17,10 @@ xbuf c2 vbn rfout vdd vsso vss ef_buffer
 * SUPPLY DECOUPLING
 * Returns on vsso with the buffer, which closes the output current's loop
 * there. On the core's vss the shared ground path took K below 1.
-xcdec vdd decap cap_cmim w=141u l=141u    ; 30 pF
+xcdec1 vdd decap cap_cmim w=71u l=71u    ; 30 pF in four MIMs of the largest legal area
+xcdec2 vdd decap cap_cmim w=71u l=71u
+xcdec3 vdd decap cap_cmim w=71u l=71u
+xcdec4 vdd decap cap_cmim w=71u l=71u
 xrdec decap vsso vss rsil w=20u l=0.5u    ; 0.6 ohm with its heads, damps the package resonance
 
 * WIRE LOADS

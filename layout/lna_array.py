@@ -1,0 +1,188 @@
+from draw import Drawing
+
+CBE_WIDTH = 19.0
+CBE_LENGTH = 19.0
+CC_SIZE = 50.0
+
+# ARRAY
+# Rows from the bottom. The replica row sits at the centroid of Q1's rows, so a
+# linear gradient from the cascode rows above reaches it as it reaches Q1.
+ROWS = ["q1", "q1", "qr", "q1", "q1", "q2", "q2"]
+COLUMNS = 4
+PITCH_X = 6.7    # npn13G2 rings abutted
+PITCH_Y = 8.15   # npn13G2 height plus a ptap1 strip
+LEFT = 6.6       # array's pSD edge, past the pins and the vss trunk
+BOTTOM = 0.03    # lowest ptap1 strip
+
+# Bus rows on Metal3 and strap slots on Metal4, relative to a device's centre.
+BASE_BUS = (-3.75, -2.0)
+EMITTER_BUS = (-1.7, 1.6)
+COLLECTOR_BUS = (1.9, 4.0)
+SLOT_BASE = (-3.05, -1.35)
+SLOT_EMITTER = (-1.05, 1.05)
+SLOT_COLLECTOR = (1.35, 3.05)
+
+
+def draw(d):
+    cell = d.cell("lna_array_block")
+    npn = d.fixed("npn13G2")
+    centres_x = [LEFT + 3.35 + PITCH_X * i for i in range(COLUMNS)]
+    centres_y = [BOTTOM + 1.02 + 3.33 + PITCH_Y * r for r in range(len(ROWS))]
+    right = centres_x[-1] + 3.35
+    bus_left, bus_right = centres_x[0] - 3.0, centres_x[-1] + 3.0
+
+    # CAPACITOR PLACES
+    cbe_x, cbe_y = right + 2.2, centres_y[0] - 1.1
+    width = cbe_x + CBE_WIDTH + 1.4
+    cc_x = 3.6
+    cc_y = centres_y[-1] + 4.8 + 3.27
+
+    # DEVICES
+    for y in centres_y:
+        for x in centres_x:
+            d.place(cell, npn, x, y)
+            d.box(cell, "m1", x - 0.975, y - 2.5, x + 0.975, y - 1.02)
+            d.via(cell, x - 0.975, y - 2.5, x + 0.975, y - 1.3, "m1", "m2")
+            d.box(cell, "m2", x - 0.975, y + BASE_BUS[0], x + 0.975, y - 1.3)
+            d.via(cell, x - 0.975, y + BASE_BUS[0], x + 0.975, y + BASE_BUS[1], "m2", "m3")
+            d.via(cell, x - 0.925, y - 0.785, x + 0.925, y + 0.77, "m2", "m3")
+            d.box(cell, "m1", x - 0.925, y + 1.01, x + 0.925, y + 2.6)
+            d.via(cell, x - 0.925, y + 1.3, x + 0.925, y + 2.6, "m1", "m2")
+            d.box(cell, "m2", x - 0.925, y + 1.3, x + 0.925, y + COLLECTOR_BUS[1])
+            d.via(cell, x - 0.925, y + COLLECTOR_BUS[0], x + 0.925, y + COLLECTOR_BUS[1], "m2", "m3")
+
+    # ROW BUSES
+    for y in centres_y:
+        for bus in (BASE_BUS, EMITTER_BUS, COLLECTOR_BUS):
+            d.box(cell, "m3", bus_left, y + bus[0], bus_right, y + bus[1])
+
+    # STRAPS
+    # Odd columns are mirrored, so a b1 strap never runs beside a c1 strap.
+    def slot_of(slot, column):
+        return slot if column % 2 == 0 else (-slot[1], -slot[0])
+
+    def strap(slot, rows, bus_of_row):
+        low = min(centres_y[r] + bus_of_row(r)[0] for r in rows)
+        high = max(centres_y[r] + bus_of_row(r)[1] for r in rows)
+        for column, x in enumerate(centres_x):
+            start, end = slot_of(slot, column)
+            d.box(cell, "m4", x + start, low, x + end, high)
+            for r in rows:
+                bus = bus_of_row(r)
+                d.via(cell, x + start, centres_y[r] + bus[0], x + end, centres_y[r] + bus[1], "m3", "m4")
+
+    q1_rows = [r for r, kind in enumerate(ROWS) if kind == "q1"]
+    q2_rows = [r for r, kind in enumerate(ROWS) if kind == "q2"]
+    strap(SLOT_BASE, q1_rows, lambda r: BASE_BUS)
+    strap(SLOT_EMITTER, q1_rows, lambda r: EMITTER_BUS)
+    strap(SLOT_COLLECTOR, q1_rows + q2_rows, lambda r: COLLECTOR_BUS if ROWS[r] == "q1" else EMITTER_BUS)
+    strap(SLOT_BASE, q2_rows, lambda r: BASE_BUS)
+
+    # SUBSTRATE TIES
+    # The strips leave 0.25 um of Activ gap to the side columns, and an own pSD box
+    # bridges it because a pSD gap under 0.31 um is illegal.
+    strip_width = right - LEFT - 0.46
+    strips = [centres_y[0] - 4.35 + PITCH_Y * k for k in range(len(ROWS) + 1)]
+    top = strips[-1] + 1.0
+    for y in strips:
+        d.place(cell, d.pcell("ptap1", w=f"{strip_width:.3f}u", l="1u"), LEFT + 0.23, y)
+        d.box(cell, "psd", LEFT - 0.03, y - 0.03, right + 0.03, y + 1.03)
+        d.box(cell, "m1", LEFT - 0.94, y + 0.03, LEFT + 0.6, y + 0.97)
+        d.box(cell, "m1", right - 0.6, y + 0.03, right + 0.94, y + 0.97)
+    side = d.pcell("ptap1", w="1u", l=f"{top - strips[0]:.3f}u")
+    d.place(cell, side, LEFT - 1.02, strips[0])
+    d.place(cell, side, right + 0.02, strips[0])
+
+    # VSS TRUNK
+    trunk = (LEFT - 3.6, LEFT - 0.1)
+    d.box(cell, "m4", trunk[0], 0.5, trunk[1], cc_y + 8.0)
+    replica = centres_y[ROWS.index("qr")]
+    # ring ties clear of the Metal3 that leaves for the left pins
+    for low, high in [(centres_y[0] - 2.4, centres_y[0] + 1.6),
+                      (centres_y[3] - 3.9, centres_y[3] + 2.6),
+                      (centres_y[4] - 3.0, centres_y[4] + 2.0),
+                      (centres_y[6] - 3.3, centres_y[6] + 2.7)]:
+        d.via(cell, LEFT - 0.94, low, LEFT - 0.1, high, "m1", "m4")
+    d.box(cell, "m3", 0.0, replica + EMITTER_BUS[0], bus_left, replica + EMITTER_BUS[1])
+    d.via(cell, LEFT - 0.94, replica + EMITTER_BUS[0] + 0.2, LEFT - 0.1, replica + EMITTER_BUS[1] - 0.2, "m1", "m3")
+    d.via(cell, trunk[0], replica + EMITTER_BUS[0], trunk[1], replica + EMITTER_BUS[1], "m3", "m4")
+
+    # LEFT PINS
+    pins = {"vss": ("m3", (0.0, replica + EMITTER_BUS[0], 2.5, replica + EMITTER_BUS[1]))}
+    b1_left = centres_y[1] + BASE_BUS[0], centres_y[1] + BASE_BUS[1]
+    d.box(cell, "m3", 0.0, b1_left[0], bus_left, b1_left[1])
+    pins["b1_2"] = ("m3", (0.0, b1_left[0], 2.5, b1_left[1]))
+    vcas = centres_y[5] + BASE_BUS[0], centres_y[5] + BASE_BUS[1]
+    d.box(cell, "m3", 0.0, vcas[0], bus_left, vcas[1])
+    pins["vcas"] = ("m3", (0.0, vcas[0], 2.5, vcas[1]))
+
+    # The replica's base and collector turn away from the vss pin, so the pins are apart.
+    base_pin = (b1_left[1] + 2.0, b1_left[1] + 4.0)
+    d.box(cell, "m3", 2.0, replica + BASE_BUS[0], bus_left, replica + BASE_BUS[1])
+    d.box(cell, "m3", 2.0, base_pin[0], 3.6, replica + BASE_BUS[1])
+    d.box(cell, "m3", 0.0, base_pin[0], 3.6, base_pin[1])
+    pins["base"] = ("m3", (0.0, base_pin[0], 3.6, base_pin[1]))
+    iref_pin = (replica + COLLECTOR_BUS[1] + 2.3, replica + COLLECTOR_BUS[1] + 4.3)
+    d.box(cell, "m3", 2.0, replica + COLLECTOR_BUS[0], bus_left, replica + COLLECTOR_BUS[1])
+    d.box(cell, "m3", 2.0, replica + COLLECTOR_BUS[0], 3.6, iref_pin[1])
+    d.box(cell, "m3", 0.0, iref_pin[0], 3.6, iref_pin[1])
+    pins["iref"] = ("m3", (0.0, iref_pin[0], 3.6, iref_pin[1]))
+
+    # EMITTER PLANE AND CBE
+    # Cbe's bottom plate sits on a Metal4 plane that takes every Q1 emitter row.
+    plane = (right + 0.4, centres_y[0] + EMITTER_BUS[0], width, centres_y[4] + EMITTER_BUS[1])
+    d.box(cell, "m4", *plane)
+    for r in q1_rows:
+        y = centres_y[r]
+        d.box(cell, "m3", bus_right, y + EMITTER_BUS[0], width - 3.0, y + EMITTER_BUS[1])
+        d.via(cell, plane[0] + 0.2, y + EMITTER_BUS[0], width - 3.0, y + EMITTER_BUS[1], "m3", "m4")
+    d.place(cell, d.pcell("cmim", w=f"{CBE_WIDTH}u", l=f"{CBE_LENGTH}u"), cbe_x, cbe_y)
+    d.via(cell, cbe_x - 0.6, cbe_y - 0.6, cbe_x + CBE_WIDTH + 0.6, cbe_y + CBE_LENGTH + 0.6, "m4", "m5")
+    pins["e1"] = ("m4", (width - 2.5, plane[1] + 5.0, width, plane[1] + 11.0))
+
+    # Cbe's top plate leaves on TopMetal1 below the bottom plate and comes down
+    # onto Q1's lowest base bus, which runs on to the b1 pin.
+    b1_right = centres_y[0] + BASE_BUS[0], centres_y[0] + BASE_BUS[1]
+    d.box(cell, "m3", bus_right, b1_right[0], width, b1_right[1])
+    island = (cbe_x + 0.05, b1_right[0] - 0.43, cbe_x + 3.05, plane[1] - 0.6)
+    feed = (centres_x[-1] - SLOT_BASE[1], b1_right[0], width, plane[1] - 0.6)
+    d.box(cell, "m4", *feed)
+    d.via(cell, bus_right + 0.3, feed[1], island[0] - 0.3, feed[3], "m3", "m4")
+    d.via(cell, island[2] + 0.3, feed[1], width, feed[3], "m3", "m4")
+    d.via(cell, *island, "m3", "tm1")
+    d.box(cell, "tm1", island[0], island[1], island[2], cbe_y + 1.0)
+    pins["b1"] = ("m3", (width - 2.5, b1_right[0], width, b1_right[1]))
+
+    # CASCODE COLLECTORS
+    c2_low = centres_y[q2_rows[0]] + COLLECTOR_BUS[0]
+    c2_high = centres_y[q2_rows[-1]] + COLLECTOR_BUS[1]
+    for r in q2_rows:
+        y = centres_y[r]
+        d.box(cell, "m3", bus_right, y + COLLECTOR_BUS[0], width, y + COLLECTOR_BUS[1])
+        d.via(cell, width - 3.0, y + COLLECTOR_BUS[0], width, y + COLLECTOR_BUS[1], "m3", "m4")
+    d.box(cell, "m4", width - 3.0, c2_low, width, c2_high)
+    pins["c2"] = ("m4", (width - 3.0, c2_low, width, c2_high))
+
+    # CASCODE BASE DECOUPLING
+    # The top plate comes down along the whole row right above Q2's base straps.
+    band = (centres_x[0] + SLOT_BASE[0], top + 0.22, centres_x[-1] - SLOT_BASE[0], cc_y - 1.25)
+    for column, x in enumerate(centres_x):
+        slot = slot_of(SLOT_BASE, column)
+        d.box(cell, "m4", x + slot[0], centres_y[q2_rows[0]] + BASE_BUS[0], x + slot[1], band[3])
+    d.via(cell, *band, "m4", "tm1")
+    d.box(cell, "tm1", band[0], band[1], band[2], cc_y + 1.0)
+    d.place(cell, d.pcell("cmim", w=f"{CC_SIZE}u", l=f"{CC_SIZE}u"), cc_x, cc_y)
+    d.via(cell, trunk[0], cc_y - 0.6, trunk[1], cc_y + 8.0, "m4", "m5")
+
+    return cell, pins
+
+
+if __name__ == "__main__":
+    drawing = Drawing()
+    block, block_pins = draw(drawing)
+    wrapper = drawing.cell("lna_array")
+    drawing.place(wrapper, block, 0, 0)
+    for name, (layer, box) in block_pins.items():
+        drawing.pin(wrapper, layer, *box, name)
+    drawing.write(wrapper, "build/lna_array/lna_array.gds")
+    print(block.dbbox())

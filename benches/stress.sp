@@ -5,9 +5,12 @@ vsupply supply 0 dc {vsup} pwl(0 0 1u {vsup})
 rsource rfin 0 50
 rload rfout 0 50
 
+* Gear integration, since the trapezoidal rule stalled on an npn13G2 during the ramp
+.option method=gear
+
 .control
 .include stress_saves.inc
-tran 5n 21u uic
+tran 20n 21u uic
 .include stress_write.inc
 .endc
 .end

@@ -31,7 +31,7 @@ xq2_07 c2 vcas c1 vss npn13G2 Nx=1
 xq2_08 c2 vcas c1 vss npn13G2 Nx=1
 
 * MATCH
-xcbe b1 e1 cap_cmim w=19u l=19u    ; 0.54 pF, Re(Zin) near 50 ohm with 0.5 nH in the emitter path
+xcbe b1 e1 cap_cmim w=18u l=18u    ; 0.49 pF with the layout's 17 fF from b1 to e1, Re(Zin) near 50 ohm with 0.5 nH in the emitter path
 
 * CASCODE BASE DECOUPLING
 * Kept at Q2's bases, because an inductive base path gives the common-base

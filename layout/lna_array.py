@@ -1,7 +1,7 @@
 from draw import Drawing
 
-CBE_WIDTH = 19.0
-CBE_LENGTH = 19.0
+CBE_WIDTH = 18.0
+CBE_LENGTH = 18.0
 CC_SIZE = 50.0
 
 # ARRAY
@@ -19,8 +19,17 @@ BASE_BUS = (-3.75, -2.0)
 EMITTER_BUS = (-1.7, 1.6)
 COLLECTOR_BUS = (1.9, 4.0)
 SLOT_BASE = (-3.05, -1.35)
-SLOT_EMITTER = (-1.05, 1.05)
-SLOT_COLLECTOR = (1.35, 3.05)
+
+# C1 AND E1
+# Capacitance from c1 to e1 closes a Colpitts loop around Q1 with the emitter coil.
+# Q1's emitter rows therefore run on Metal2 and c1 rises on Metal5 column straps,
+# which meet the rows only where they cross them, three levels up, and each row
+# necks there. The straps sit off the device centres, so none runs over an emitter.
+INPUT_EMITTER_BUS = (-0.785, 0.785)   # Metal2
+E1_NECK = (-0.5, 0.5)
+COLLECTOR_LANDING = (2.5, 3.35)
+C1_STRAP = 0.5    # half width
+C1_OFFSET = 2.0   # towards the middle of a column pair
 
 
 def draw(d):
@@ -30,6 +39,9 @@ def draw(d):
     centres_y = [BOTTOM + 1.02 + 3.33 + PITCH_Y * r for r in range(len(ROWS))]
     right = centres_x[-1] + 3.35
     bus_left, bus_right = centres_x[0] - 3.0, centres_x[-1] + 3.0
+    q1_rows = [r for r, kind in enumerate(ROWS) if kind == "q1"]
+    q2_rows = [r for r, kind in enumerate(ROWS) if kind == "q2"]
+    straps = [x + (C1_OFFSET if column % 2 == 0 else -C1_OFFSET) for column, x in enumerate(centres_x)]
 
     # CAPACITOR PLACES
     cbe_x, cbe_y = right + 2.2, centres_y[0] - 1.1
@@ -38,45 +50,75 @@ def draw(d):
     cc_y = centres_y[-1] + 4.8 + 3.27
 
     # DEVICES
-    for y in centres_y:
-        for x in centres_x:
+    for r, kind in enumerate(ROWS):
+        y = centres_y[r]
+        for x, strap in zip(centres_x, straps):
             d.place(cell, npn, x, y)
             d.box(cell, "m1", x - 0.975, y - 2.5, x + 0.975, y - 1.02)
             d.via(cell, x - 0.975, y - 2.5, x + 0.975, y - 1.3, "m1", "m2")
             d.box(cell, "m2", x - 0.975, y + BASE_BUS[0], x + 0.975, y - 1.3)
             d.via(cell, x - 0.975, y + BASE_BUS[0], x + 0.975, y + BASE_BUS[1], "m2", "m3")
-            d.via(cell, x - 0.925, y - 0.785, x + 0.925, y + 0.77, "m2", "m3")
+            if kind == "q1":
+                # A thin Metal1 riser at the collector's outer end keeps the landing
+                # away from the emitter.
+                sign = 1 if strap > x else -1
+                landing = y + COLLECTOR_LANDING[0], y + COLLECTOR_LANDING[1]
+                d.box(cell, "m1", x + sign * 0.6, y + 1.01, x + sign * 0.975, landing[1])
+                d.box(cell, "m1", x + sign * 0.6, landing[0], strap, landing[1])
+                d.via(cell, strap - C1_STRAP, landing[0], strap + C1_STRAP, landing[1], "m1", "m5")
+                continue
+            if kind == "q2":
+                d.via(cell, x - 0.925, y - 0.785, x + 0.925, y + 0.77, "m2", "m5")
+            else:
+                d.via(cell, x - 0.925, y - 0.785, x + 0.925, y + 0.77, "m2", "m3")
             d.box(cell, "m1", x - 0.925, y + 1.01, x + 0.925, y + 2.6)
             d.via(cell, x - 0.925, y + 1.3, x + 0.925, y + 2.6, "m1", "m2")
             d.box(cell, "m2", x - 0.925, y + 1.3, x + 0.925, y + COLLECTOR_BUS[1])
             d.via(cell, x - 0.925, y + COLLECTOR_BUS[0], x + 0.925, y + COLLECTOR_BUS[1], "m2", "m3")
 
     # ROW BUSES
-    for y in centres_y:
-        for bus in (BASE_BUS, EMITTER_BUS, COLLECTOR_BUS):
-            d.box(cell, "m3", bus_left, y + bus[0], bus_right, y + bus[1])
+    for r, kind in enumerate(ROWS):
+        y = centres_y[r]
+        d.box(cell, "m3", bus_left, y + BASE_BUS[0], bus_right, y + BASE_BUS[1])
+        if kind != "q1":
+            d.box(cell, "m3", bus_left, y + COLLECTOR_BUS[0], bus_right, y + COLLECTOR_BUS[1])
+        if kind == "qr":
+            d.box(cell, "m3", bus_left, y + EMITTER_BUS[0], bus_right, y + EMITTER_BUS[1])
+        if kind == "q2":
+            d.box(cell, "m5", centres_x[0] - 0.925, y - 0.785, centres_x[-1] + 0.925, y + 0.77)  # c1
 
-    # STRAPS
-    # Odd columns are mirrored, so a b1 strap never runs beside a c1 strap.
-    def slot_of(slot, column):
-        return slot if column % 2 == 0 else (-slot[1], -slot[0])
+    # Q1 EMITTER ROWS
+    # Each row runs on Metal2 to the emitter plane at the right. The lowest lies
+    # below every strap.
+    for r in q1_rows:
+        y = centres_y[r]
+        start = centres_x[0] - 0.925
+        for strap in straps if r > q1_rows[0] else []:
+            neck = strap - C1_STRAP - 0.3, strap + C1_STRAP + 0.3
+            d.box(cell, "m2", start, y + INPUT_EMITTER_BUS[0], neck[0], y + INPUT_EMITTER_BUS[1])
+            d.box(cell, "m2", neck[0], y + E1_NECK[0], neck[1], y + E1_NECK[1])
+            start = neck[1]
+        d.box(cell, "m2", start, y + INPUT_EMITTER_BUS[0], width - 3.0, y + INPUT_EMITTER_BUS[1])
 
-    def strap(slot, rows, bus_of_row):
-        low = min(centres_y[r] + bus_of_row(r)[0] for r in rows)
-        high = max(centres_y[r] + bus_of_row(r)[1] for r in rows)
-        for column, x in enumerate(centres_x):
-            start, end = slot_of(slot, column)
-            d.box(cell, "m4", x + start, low, x + end, high)
-            for r in rows:
-                bus = bus_of_row(r)
-                d.via(cell, x + start, centres_y[r] + bus[0], x + end, centres_y[r] + bus[1], "m3", "m4")
+    # C1 STRAPS
+    low = centres_y[q1_rows[0]] + COLLECTOR_LANDING[0]
+    high = centres_y[q2_rows[-1]] + 0.77
+    for x in straps:
+        d.box(cell, "m5", x - C1_STRAP, low, x + C1_STRAP, high)
 
-    q1_rows = [r for r, kind in enumerate(ROWS) if kind == "q1"]
-    q2_rows = [r for r, kind in enumerate(ROWS) if kind == "q2"]
-    strap(SLOT_BASE, q1_rows, lambda r: BASE_BUS)
-    strap(SLOT_EMITTER, q1_rows, lambda r: EMITTER_BUS)
-    strap(SLOT_COLLECTOR, q1_rows + q2_rows, lambda r: COLLECTOR_BUS if ROWS[r] == "q1" else EMITTER_BUS)
-    strap(SLOT_BASE, q2_rows, lambda r: BASE_BUS)
+    # BASE STRAPS
+    # Odd columns are mirrored, so b1 and vcas straps sit on the far side of a
+    # device from its c1 strap.
+    def slot_of(column):
+        return SLOT_BASE if column % 2 == 0 else (-SLOT_BASE[1], -SLOT_BASE[0])
+
+    low = centres_y[q1_rows[0]] + BASE_BUS[0]
+    high = centres_y[q1_rows[-1]] + BASE_BUS[1]
+    for column, x in enumerate(centres_x):
+        start, end = slot_of(column)
+        d.box(cell, "m4", x + start, low, x + end, high)
+        for r in q1_rows + q2_rows:
+            d.via(cell, x + start, centres_y[r] + BASE_BUS[0], x + end, centres_y[r] + BASE_BUS[1], "m3", "m4")
 
     # SUBSTRATE TIES
     # The strips leave 0.25 um of Activ gap to the side columns, and an own pSD box
@@ -134,8 +176,7 @@ def draw(d):
     d.box(cell, "m4", *plane)
     for r in q1_rows:
         y = centres_y[r]
-        d.box(cell, "m3", bus_right, y + EMITTER_BUS[0], width - 3.0, y + EMITTER_BUS[1])
-        d.via(cell, plane[0] + 0.2, y + EMITTER_BUS[0], width - 3.0, y + EMITTER_BUS[1], "m3", "m4")
+        d.via(cell, plane[0] + 0.2, y + INPUT_EMITTER_BUS[0], width - 3.0, y + INPUT_EMITTER_BUS[1], "m2", "m4")
     d.place(cell, d.pcell("cmim", w=f"{CBE_WIDTH}u", l=f"{CBE_LENGTH}u"), cbe_x, cbe_y)
     d.via(cell, cbe_x - 0.6, cbe_y - 0.6, cbe_x + CBE_WIDTH + 0.6, cbe_y + CBE_LENGTH + 0.6, "m4", "m5")
     pins["e1"] = ("m4", (width - 2.5, plane[1] + 5.0, width, plane[1] + 11.0))
@@ -167,7 +208,7 @@ def draw(d):
     # The top plate comes down along the whole row right above Q2's base straps.
     band = (centres_x[0] + SLOT_BASE[0], top + 0.22, centres_x[-1] - SLOT_BASE[0], cc_y - 1.25)
     for column, x in enumerate(centres_x):
-        slot = slot_of(SLOT_BASE, column)
+        slot = slot_of(column)
         d.box(cell, "m4", x + slot[0], centres_y[q2_rows[0]] + BASE_BUS[0], x + slot[1], band[3])
     d.via(cell, *band, "m4", "tm1")
     d.box(cell, "tm1", band[0], band[1], band[2], cc_y + 1.0)

@@ -46,5 +46,9 @@ pending:
 plots:
 	$(PYTHON) doc/plots.py build/signoff/osalna/spec/rf doc/s_parameters.png
 
+# Picture of the drawn core, from its GDS
+layout-plot: gds
+	$(LAYOUT_PYTHON) doc/layout_plot.py build/gds/osalna_core.gds doc/layout.png
+
 clean:
 	rm -rf build

@@ -9,7 +9,7 @@ rload rfout 0 50
 
 .control
 .include draw_check.inc
-tran 2p $&tstop 0 2p
+tran 5p $&tstop 0 5p
 wrdata output.txt v(rfout)
 .endc
 .end

@@ -381,24 +381,28 @@ def insert_loop_probe(netlist, extracted):
 
 def bench_iip3(run):
     trim_sample(run)
-    spacing = 20e6
+    # Tones 100 MHz apart on a 50 MHz grid give a coherent record of 20 ns, which keeps
+    # the two-tone run on the extracted core short.
+    spacing = 100e6
     f1, f2 = F0_HZ - spacing / 2, F0_HZ + spacing / 2
     pin = -30.0
     amp = source_emf(pin)
     resolution = spacing / 2
     figures = run.deck("iip3", tag="two_tone", amp1=amp, amp2=amp, f1=f1, f2=f2,
-                       tstop=f"{20 + 1e9 / resolution:g}n")
+                       tstop=f"{10 + 1e9 / resolution:g}n")
     check_draw(run, figures)
     wave = run.data("output.txt", 2)
     emit("iip3_dbm", rf.iip3_from_two_tone(wave[:, 0], wave[:, 1], f1, f2, pin, f_res=resolution))
 
-    levels = np.arange(-35.0, 5.0, 5.0)
+    # Single tones for P1dB: 5 ns to settle from the operating point, then a 5 ns record
+    # on a 200 MHz grid, of which 5.8 GHz is a multiple.
+    levels = np.arange(-35.0, 0.0, 5.0)
     pout = []
     for level in levels:
         run.deck("iip3", tag=f"tone_{level:g}dbm", amp1=source_emf(level), amp2=0, f1=F0_HZ, f2=F0_HZ,
-                 tstop="20n")
+                 tstop="10n")
         wave = run.data("output.txt", 2)
-        freq, amplitude = rf.spectrum(wave[:, 0], wave[:, 1], 100e6)
+        freq, amplitude = rf.spectrum(wave[:, 0], wave[:, 1], 200e6)
         pout.append(rf.dbm_from_vpeak(rf.tone_amplitude(freq, amplitude, F0_HZ)))
     emit("p1db_dbm", rf.p1db_dbm(levels, np.array(pout)))
 

@@ -15,8 +15,10 @@ gds:
 # Typical-corner benches side by side, one ngspice thread each; the table is
 # build/signoff/osalna.sim/spec/table.md.
 typical:
+	@start=$$(date +%s); \
 	signoff sim signoff/osalna.toml $(BENCHES) --corner tt --samples 0 -j $(words $(BENCHES)) \
-	  --out build/signoff/osalna.sim
+	  --out build/signoff/osalna.sim || exit 1; \
+	echo "typical: wall time $$(( $$(date +%s) - start )) s"
 
 # Each block's shortest bench at the crossings of the ranges (outside CI).
 CROSSINGS := ss_cold,ff_hot_low,tt_passives_fast,tt_passives_slow

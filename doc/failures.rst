@@ -53,3 +53,61 @@ IM3 read high after linear resampling
   cycle, on a synthetic two-tone record in tests/test_rf.py.
 - Fix: the transient is resampled with piecewise cubic Hermite interpolation before
   the FFT.
+
+K below 1 with a shared ground path
+-----------------------------------
+
+- Cause: with vdd fed through 1 nH and 0.2 ohm and the macro's ground through 0.1 nH,
+  the buffer's output current returned through the same 0.1 nH as the bias blocks and
+  the input pad's ESD pair. Le already had a ground pin of its own (vsse), yet the
+  least K read 0.39 at 15.3 GHz and S12 at 5.8 GHz -37.8 dB (the rf bench at tt on the
+  schematic, with the supply decoupling returned on vss).
+- Fix: a third ground pin, vsso, takes the buffer's sink and the damped supply
+  decoupling, so the output current closes its loop there and the core's vss stays
+  quiet. The same run then read K of 1.56 and S12 of -56 dB. Returning the decoupling on
+  vss with the buffer on vsso still gave K of 0.51, and Le on vss gave 0.53, so all three
+  returns are needed.
+
+MIM capacitors over the kit's largest area
+------------------------------------------
+
+- Cause: the helper's 17.5 pF gate capacitor was one MIM of 108 by 108 um, and the
+  kit's DRC (MIM.g) allows at most 5625 um2 in one device. The first DRC of the bias
+  layout failed on it.
+- Fix: four MIMs of 54 by 54 um in parallel in the schematic and the layout, on one
+  Metal5 plane with their top plates bridged. The macro's 30 pF supply decoupling, not
+  drawn, is written the same way as four MIMs of 71 by 71 um.
+
+Bias resistor head on the cascode's source bus
+----------------------------------------------
+
+- Cause: the top head of the replica's 38.3 um base resistor ended at the height of
+  the pull-up cascode's Metal2 source bus, and the head's via landed on it. LVS found
+  the helper node and the cascode's source as one net.
+- Fix: the three MOS rows of the bias block moved 4 um up, clear of the resistor
+  heads, and LVS matched.
+
+Emitter-collector capacitance across Q1 on the extracted core
+------------------------------------------------------------
+
+- Cause: in the first drawn cascode array, Q1's emitter and collector buses ran side
+  by side on Metal3 in every row, with the collector straps crossing the emitter buses.
+  The extraction put 55 fF from e1 to c1, which with the emitter coil below forms a
+  Colpitts-like feedback path. The rf bench at tt on the extracted core read a least K
+  of 0.61 (below 1 from 16.7 to 20 GHz). Scaling that one capacitor in a copy of the
+  extracted netlist gave K of 1.41 without it and 1.26 at a quarter of it.
+- Fix: the emitters run on Metal2 straight to the emitter plane, and the collectors
+  rise on Metal5 straps that cross the emitter rows three levels up. The extraction now
+  shows 4.2 fF from e1 to c1. A 10 ohm rsil in series with the output also keeps the
+  output lossy where the follower's impedance turns inductive above 10 GHz. With both,
+  the least K on the extracted core is 1.56 to 1.62 over the five corners.
+
+Start-up and stress transients stalled on an npn13G2
+----------------------------------------------------
+
+- Cause: with the extracted core the stress bench's transients took 90 s each at a
+  5 ns step, and at a 20 ns step the trapezoidal rule stopped with "timestep too
+  small" on a sink npn13G2 during the 1 us ramp (stress bench at tt, code 31, pin open).
+- Fix: the start-up and stress decks integrate with Gear's method. The 20 ns step then
+  runs every corner, in about 25 s a transient, and the stress figure agrees with the
+  schematic's within 1 mV at tt.

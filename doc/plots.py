@@ -19,22 +19,24 @@ def main(argv):
     if len(argv) != 3:
         raise SystemExit("usage: plots.py RF_RUN_FOLDER OUTPUT_PNG")
     runs, output = pathlib.Path(argv[1]), pathlib.Path(argv[2])
-    figure, (gain, match) = plt.subplots(1, 2, figsize=(8, 3.2), dpi=90)
+    figure, (gain, match, back) = plt.subplots(1, 3, figsize=(10, 3.2), dpi=80)
     for corner in CORNERS:
         table = spice.load_wrdata(runs / corner / "sp_wide.txt", 5, complex_values=True)
         freq = table[:, 0].real / 1e9
         gain.plot(freq, rf.db20(table[:, 2]), label=corner)
         match.plot(freq, rf.db20(table[:, 1]), label=corner)
+        back.plot(freq, rf.db20(table[:, 4]), label=corner)
     gain.set_title("S21 (dB)")
     match.set_title("S11 (dB)")
-    for axis in (gain, match):
+    back.set_title("S22 (dB)")
+    for axis in (gain, match, back):
         axis.axvspan(5.725, 5.875, color="0.85")
         axis.set_xlabel("frequency (GHz)")
         axis.grid(True, linewidth=0.3)
     gain.axhline(11, color="k", linewidth=0.8, linestyle="--")
     match.axhline(-8, color="k", linewidth=0.8, linestyle="--")
     match.legend(fontsize=7)
-    figure.suptitle("osalna S-parameters after trim, schematic", fontsize=9)
+    figure.suptitle("osalna S-parameters after trim, extracted core, package paths in place", fontsize=9)
     figure.tight_layout()
     figure.savefig(output)
 

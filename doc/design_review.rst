@@ -54,7 +54,10 @@ built yet.
      - iref bench reads itest at 0.3, 0.4 and 0.6 V and compares the codes; lv_stress
        with itest held at 0.3 V.
      - All 120 samples gave the same code at the three pin voltages. lv_stress worst
-       1.035 V (ff_hot), limit 1.32 V.
+       1.035 V (ff_hot), limit 1.32 V. On the extracted core (commit 99ab74e) one
+       sample of 120 (tt, sample 28) read code 12 at 0.3 and 0.4 V and 13 at 0.6 V: its
+       raw code sat at 12.4999, and the reading moved by 76 ppm over the clamp range,
+       one step of the code at most. lv_stress worst 1.029 V there.
    * - R5
      - high
      - Nothing set the gain: the matched stage into a Q = 15 tank gave 40 to 57 dB, an
@@ -172,5 +175,123 @@ A second reading of the plan
      - The drawn core's configuration (kind analog) runs the rf bench on the whole
        macro with the extracted core at all five corners and repeats the s21, nf, s11
        and stability rows there. s21_mismatch stays on the schematic.
-     - The drawn core's configuration.
-     - Not built yet. The rule stands in the pending row for the drawn core.
+     - signoff/osalna.toml, whose only layout is the drawn core, so every row there runs
+       on its extraction; s21_mismatch runs there too, on the extracted core.
+     - Met on the extracted core at every corner (figures in the table below).
+
+Review of the first circuit and of the plan for the drawn core
+--------------------------------------------------------------
+
+The first circuit was read device by device and run again with one change at a time (F1
+to F5), and the plan for the drawn core was read against the specification (G1 to G5).
+Unless a row says otherwise, the outcome is from ``signoff run signoff/osalna.toml`` on the
+circuits of commit 99ab74e, with the core drawn and extracted (capacitance only) and the
+buffer, coils and passives outside the core as schematics, and from ``signoff run
+signoff/core.toml`` on the same commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 28 22 18 20
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+     - outcome
+   * - F1
+     - high
+     - Every bench held vdd ideal and the macro had no decoupling, so S12 read -95 to
+       -103 dB and K of several hundred proved nothing. With vdd through 1 nH and
+       0.2 ohm, K fell to 1.18 at 16.3 GHz.
+     - Every bench feeds vdd through 1 nH and 0.2 ohm (estimates in
+       benches/fixture.inc), and the macro carries 30 pF of decoupling (four MIMs) in
+       series with a 0.6 ohm rsil that damps its resonance with the package.
+     - rf at every corner with s12_db and mu_min printed; stability row.
+     - S12 at 5.8 GHz -54.4 to -57.3 dB, least mu 1.13, least K 1.56 (ff_cold). The
+       decoupling had to return on its own ground pin, see F2.
+   * - F2
+     - high
+     - A net named gnd is node 0 in ngspice even as a subcircuit port, so the ground
+       could carry no impedance. Renamed and fed through 0.1 nH, one shared ground cost
+       1.2 dB of S21 and took K to 1.28.
+     - Ground is vss everywhere. Le returns on a pin of its own (vsse), and the buffer
+       and the supply decoupling on a third (vsso), each through its own 0.1 nH. With
+       Le alone apart, K was 0.39 (doc/failures.rst).
+     - rf at every corner with the three ground paths; s21, s11 and stability rows.
+     - Met. S21 at least 14.28 dB (ss_hot), worst S11 -12.7 dB (ff_cold), least K
+       1.56 (ff_cold).
+   * - F3
+     - medium
+     - Q2's base decoupling sat in bias_dist, so drawn apart it could end far from
+       Q2, and the unextracted inductance of its wire gives the common-base stage a
+       negative output resistance.
+     - The 3.75 pF decoupling is in lna_stage and drawn right above Q2's bases, its top
+       plate joined to every Q2 base strap.
+     - stability on the extracted core.
+     - Met, least K 1.56. The extraction shows 9.6 fF from vcas to c1.
+   * - F4
+     - low
+     - make typical ran seven benches one after another, 4 min 18 s at tt.
+     - One signoff sim call runs the seven benches side by side, one ngspice thread
+       each.
+     - The wall time that make typical prints.
+     - 428 s on the extracted core of commit cb67862, which is the two-tone bench's own
+       time; the other six finished inside it.
+   * - F5
+     - low
+     - S22 of -3.3 to -4.1 dB and an input P1dB of -19.4 dBm at tt were never shown, and
+       a user choosing the macro needs both.
+     - The rf bench prints S22, the iip3 bench P1dB, and doc/s_parameters.png plots S22
+       beside S21 and S11. The buffer's 10 ohm series output resistor, added for K
+       (doc/failures.rst), also lifts S22.
+     - The sign-off run's rf and iip3 benches; the datasheet's table when it is written.
+     - S22 -6.9 to -10.6 dB over the corners, input P1dB -15.6 dBm at tt. The datasheet
+       is not written yet and stands in signoff/pending.
+   * - G1
+     - high
+     - Drawn as separate cells, the replica could not sit among Q1's instances and
+       would miss the heat of Q1 and Q2 that the kit's self-heating never shares.
+     - The core is one layout cell. The replica's four instances take the middle row of
+       Q1's 4 by 5 block, at Q1's pitch and orientation, with Q2's rows straight above.
+     - doc/layout.png; q1_current on the extracted core.
+     - Drawn so. Q1 within 5.40% of 3.5 mA x T/300.15 K (ss_cold), Q1 over four times
+       the replica 0.952 to 0.967. The extraction has no thermal coupling, so the
+       layout's thermal benefit is not simulated.
+   * - G2
+     - high
+     - Drawn as four leaves, the wires between them were either never checked or failed
+       LVS on the estimated loads left in the schematics.
+     - osalna_core carries the only layout key, its four blocks are listed with their
+       schematics only, and no estimated load remains inside the core; the nets from
+       the core's pins outward keep theirs in cells/osalna.spice.
+     - core.toml's DRC and LVS; every row of osalna.toml on the extracted core.
+     - DRC clean, LVS 129 devices and 12 ports matched, 70,200 um2. Every row of
+       osalna.toml but model_s21 met on the extracted core.
+   * - G3
+     - medium
+     - With the core simulated from its layout, a fault that patched only a cell would
+       leave the GDS as it was, so LVS would fail or the rows would run the old size.
+     - Both circuit faults patch the cell and the layout script alike, rebuilt by
+       make gds.
+     - Both circuit faults on the extracted core.
+     - Caught with values: cbe_size by s11 (-6.12 dB at ff_cold), ptat_resistor_width
+       by startup (40 us, the whole window, at four corners).
+   * - G4
+     - medium
+     - The helper loop closes inside the core, so the extracted netlist had no place to
+       break it.
+     - The helper bench copies the extracted netlist and puts its probe in front of the
+       gate of every one of the helper's 16 fingers.
+     - helper_stability on the extracted core.
+     - Met, least phase margin 68.3 deg (ff_cold), DC loop gain 52 to 61 dB.
+   * - G5
+     - low
+     - The wall time is set by the serial chain of build, GDS, extraction and the single
+       two-tone run, which the plan never measured.
+     - .ci/run and make signoff print each step's wall time; the two-tone run uses
+       tones 100 MHz apart on a 50 MHz grid, a 20 ns record and a 5 ps step.
+     - The step times in CI's log.
+     - The whole osalna.toml run took 1207 s here, faults included, and core.toml 18 s.
+       The two-tone record at 5 ps read IIP3 0.06 dB above the same run at 2 ps, on
+       the schematic at tt.

@@ -1,8 +1,4 @@
-import pathlib
-
 from draw import Drawing
-
-ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 STRAP = 0.6        # source and drain bus width on Metal2
 PAD = 0.29         # Metal1 landing under a Via1
@@ -242,11 +238,4 @@ def draw(d):
 
 
 if __name__ == "__main__":
-    drawing = Drawing()
-    group, group_pins = draw(drawing)
-    top = drawing.cell("bias_helper")
-    drawing.place(top, group, 0, 0)
-    for pin_name, (pin_layer, pin_box) in group_pins.items():
-        net, _, suffix = pin_name.rpartition("_")
-        drawing.pin(top, pin_layer, *pin_box, net if suffix.isdigit() else pin_name)
-    drawing.write(top, ROOT / "build/bias_helper/bias_helper.gds")
+    Drawing().write_group(draw, "bias_helper")

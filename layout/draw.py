@@ -128,6 +128,20 @@ class Drawing:
         """Cont between Activ or GatPoly and Metal1, filling the box; the caller draws both."""
         self._array(cell, "cont", x0, y0, x1, y1, 0.16, 0.18)
 
+    def write_group(self, draw, name):
+        """One device group on its own, its pins labelled, as build/NAME/NAME.gds for its own DRC and LVS.
+
+        A pin named net_2 is a second pin of net.
+        """
+        block, pins = draw(self)
+        top = self.cell(name)
+        self.place(top, block, 0, 0)
+        for pin, (layer, box) in pins.items():
+            net, _, suffix = pin.rpartition("_")
+            self.pin(top, layer, *box, net if suffix.isdigit() else pin)
+        self.write(top, pathlib.Path("build") / name / f"{name}.gds")
+        return block
+
     def write(self, cell, path):
         path = pathlib.Path(path)
         path.parent.mkdir(parents=True, exist_ok=True)

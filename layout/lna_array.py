@@ -219,11 +219,4 @@ def draw(d):
 
 
 if __name__ == "__main__":
-    drawing = Drawing()
-    block, block_pins = draw(drawing)
-    wrapper = drawing.cell("lna_array")
-    drawing.place(wrapper, block, 0, 0)
-    for name, (layer, box) in block_pins.items():
-        drawing.pin(wrapper, layer, *box, name)
-    drawing.write(wrapper, "build/lna_array/lna_array.gds")
-    print(block.dbbox())
+    Drawing().write_group(draw, "lna_array")

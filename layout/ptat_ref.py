@@ -310,10 +310,4 @@ def draw(d):
 
 
 if __name__ == "__main__":
-    d = Drawing()
-    block, pins = draw(d)
-    top = d.cell("ptat_ref")
-    d.place(top, block, 0, 0)
-    for name, (layer, box) in pins.items():
-        d.pin(top, layer, *box, name)
-    d.write(top, "build/ptat_ref/ptat_ref.gds")
+    Drawing().write_group(draw, "ptat_ref")

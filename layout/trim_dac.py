@@ -1,5 +1,3 @@
-import pathlib
-
 import klayout.db as db
 from draw import Drawing, um
 
@@ -342,13 +340,4 @@ def draw(d):
 
 
 if __name__ == "__main__":
-    d = Drawing()
-    block, pins = draw(d)
-    top = d.cell("trim_dac")
-    d.place(top, block, 0, 0)
-    for name, (layer, box) in pins.items():
-        d.pin(top, layer, *box, name)
-    out = pathlib.Path(__file__).resolve().parent.parent / "build/trim_dac/trim_dac.gds"
-    d.write(top, out)
-    bbox = block.dbbox()
-    print(f"trim_dac_block {bbox.width():.2f} x {bbox.height():.2f} um at ({bbox.left:.2f}, {bbox.bottom:.2f})")
+    Drawing().write_group(draw, "trim_dac")

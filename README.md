@@ -17,18 +17,19 @@ Q1's collector current is a fixed multiple of a trimmed PTAT current, so gm = Ic
                                                                      |
                                       Cbe (b1 to e1)                Q1 (b1)
                                                                      |
-                                                             e1 -- Le -- gnd
-                         c2 --> Q4 (emitter follower) --Cout--> rfout
+                                                             e1 -- Le -- vsse
+          c2 --> Q4 (emitter follower) --Rout--Cout--> rfout      Q4's sink -- vsso
+          vdd --30 pF + 0.6 ohm-- vsso
 ```
 
 | block | file | contents |
 |---|---|---|
 | ptat_ref | cells/ptat_ref.spice | npn13G2 pair of 4 and 32 instances, rppd, sg13_lv PMOS mirror (l = 4 um), start-up kicker |
 | trim_dac | cells/trim_dac.spice | 48 fixed and 1 to 16 switched PMOS units, sg13_hv switches and cascodes, itest leg set at 1/8 |
-| bias_dist | cells/bias_dist.spice | replica of 4 instances, PMOS source-follower helper, RB of 2.5 kohm, vcas and vbn |
-| lna_stage | cells/lna_stage.spice | Q1 (16 instances), Q2 (8 instances), Cbe |
-| ef_buffer | cells/ef_buffer.spice | Q4 (8 instances), sink of 16 instances on vbn, Cout |
-| levels | cells/osalna_core.spice, cells/osalna.spice | the core (the four bias and gain blocks) and the macro (core, coils, Cin, RL, ef_buffer) |
+| bias_dist | cells/bias_dist.spice | replica of 4 instances, PMOS source-follower helper with 17.5 pF on its gate, RB of 2.5 kohm, vcas and vbn |
+| lna_stage | cells/lna_stage.spice | Q1 (16 instances), Q2 (8 instances), Cbe, the 3.75 pF decoupling of Q2's bases |
+| ef_buffer | cells/ef_buffer.spice | Q4 (8 instances), sink of 16 instances on vbn, 10 ohm series resistor, Cout |
+| levels | cells/osalna_core.spice, cells/osalna.spice | the core (the four bias and gain blocks) and the macro (core, coils, Cin, RL, ef_buffer, supply decoupling, estimated loads of the wires from the core's pins) |
 | coils | cells/coils.spice | lumped coils with Q = 15 at 5.8 GHz; Le carries 0.1 nH of estimated ground return |
 
 ## Pins
@@ -40,42 +41,64 @@ Q1's collector current is a fixed multiple of a trimmed PTAT current, so gm = Ic
 | trim0..trim4 | in | trim code, CMOS levels, trim0 the LSB, always driven |
 | itest | out | 1/8 copy of the trimmed replica current for production test, held at 0.4 V by the tester and open in use |
 | vdd | supply | 1.35 to 1.65 V |
-| gnd | ground | also the substrate |
+| vss | ground | the core's ground, also the substrate |
+| vsse | ground | Le's return, Q1's emitter path only |
+| vsso | ground | the buffer's sink and the supply decoupling |
+
+The three grounds must be bonded apart. The benches assume, as estimates, 1 nH in series with 0.2 ohm from the board's supply to vdd and 0.1 nH from each of vss, vsse and vsso to the board's ground, which is also the reference of the RF ports and the tester. With one shared ground path the least K fell below 1 (doc/failures.rst). The RF pads carry the kit's 2 kV ESD pair between vdd and vss.
+
+## Drawn core
+
+The core (ptat_ref, trim_dac, bias_dist and lna_stage) is one layout cell, osalna_core, of 240 by 292.5 um (70,200 um2). It is drawn by layout/osalna_core.py with klayout.db and the kit's PCells and fixed npn13G2 cells, from one script for each device group: layout/trim_dac.py, layout/ptat_ref.py, layout/bias_helper.py (the bias distribution except the replica) and layout/lna_array.py (Q1, the replica, Q2, Cbe and Q2's base decoupling). `make gds` writes build/gds/osalna_core.gds; no GDS is committed. The groups follow matching, not schematic blocks, because LVS compares the flat core:
+
+- the replica's four instances take the middle row of Q1's 4 by 5 block, at Q1's pitch and orientation, with Q2's two rows straight above;
+- the 4:32 pair is a 6 by 6 array with the four diodes at its centre;
+- the PTAT mirror's fingers alternate in pairs with a dummy at each end, and each of the DAC's 79 iref units sits beside the itest finger of the same leg, in a 27 by 3 array that is point symmetric about leg 0 at its centre, with dummies at every row end;
+- Q1's emitters run on Metal2 to a Metal4 plane under Cbe and on to the e1 pin, while Q1's collectors rise to Q2 on Metal5, so the extraction holds 4.2 fF from e1 to c1;
+- the coils, Cin, RL, the buffer and the supply decoupling stay outside the core.
+
+![The drawn core](doc/layout.png)
+
+The picture is made by `make layout-plot` (doc/layout_plot.py) from the GDS.
 
 ## Results
 
-Every figure below is from the schematic netlists (transistors with junction areas and estimated wire loads, no layout extracted yet), after the production trim, from the run `signoff run signoff/osalna.toml` on the circuits of commit c2edf4a. The worst value over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) is given, and mismatch rows take the worst of 40 fixed-seed samples at each corner named.
+Every figure below is after the production trim, from the run `signoff run signoff/osalna.toml` on the circuits of commit 99ab74e. In that run the core is its layout extracted with capacitance only (no wire resistance), and the buffer, coils and passives outside the core are schematics with their estimated wire loads, all with the package paths of the pin table. signoff prints each of these rows as "met on the schematic", because the buffer is a schematic cell, though the core in every run is the extraction. The worst value over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) is given, and mismatch rows take the worst of 40 fixed-seed samples at each corner named. The specification asks for the mismatch S21 on the schematic; here it runs on the extracted core, which is stricter.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| S21 at 5.8 GHz, tt | at least 11 dB | 15.70 dB | tt | met on the schematic |
-| S21 at 5.8 GHz | at least 11 dB | 15.35 dB | ss_hot | met on the schematic |
-| NF at 5.8 GHz (290 K source) | at most 4.5 dB | 3.15 dB | ss_hot | met on the schematic |
-| worst S11, 5.725 to 5.875 GHz | at most -8 dB | -14.7 dB | ff_cold | met on the schematic |
-| least Rollett K, 0.5 to 20 GHz | above 1 | 444 | ss_hot | met on the schematic |
-| reference current after trim, over 1.35 to 1.65 V and -40 to 85 C | within 5% | 2.73% | ss_cold, sample 36 | met on the schematic |
-| reference current before trim, at code 16 | printed | -10.0% to +23.0% | 120 samples | stretch row, no limit |
-| S21, 40 samples at ss_cold | at least 10 dB | 14.91 dB | sample 24 | met on the schematic |
-| supply power at tt | at most 15 mW | 12.03 mW | tt | met on the schematic |
-| helper loop phase margin | at least 45 deg | 76.7 deg | ff_cold | met on the schematic |
-| start-up settling after 1 us and 100 us ramps | at most 20 us | 3.39 us | ss_hot | met on the schematic |
-| largest sg13_lv terminal voltage | at most 1.32 V | 1.035 V | ff_hot | met on the schematic |
+| S21 at 5.8 GHz, tt | at least 11 dB | 14.78 dB | tt | met, core extracted |
+| S21 at 5.8 GHz | at least 11 dB | 14.28 dB | ss_hot | met, core extracted |
+| NF at 5.8 GHz (290 K source) | at most 4.5 dB | 3.50 dB | ss_hot | met, core extracted |
+| worst S11, 5.725 to 5.875 GHz | at most -8 dB | -12.7 dB | ff_cold | met, core extracted |
+| least Rollett K, 0.5 to 20 GHz | above 1 | 1.556 | ff_cold | met, core extracted |
+| reference current after trim, over 1.35 to 1.65 V and -40 to 85 C | within 5% | 3.09% | ss_cold, sample 6 | met, core extracted |
+| reference current before trim, at code 16 | printed | -11.2% to +20.0% | 120 samples | stretch row, no limit |
+| S21, 40 samples at ss_cold | at least 10 dB | 14.60 dB | sample 14 | met, core extracted |
+| supply power at tt | at most 15 mW | 12.03 mW | tt | met, core extracted |
+| helper loop phase margin | at least 45 deg | 68.3 deg | ff_cold | met, core extracted |
+| start-up settling after 1 us and 100 us ramps | at most 20 us | 3.43 us | ss_hot | met, core extracted |
+| largest sg13_lv terminal voltage | at most 1.32 V | 1.029 V | ff_hot | met, core extracted |
 | model S21 against transistors | within 0.7 dB | not built | | pending |
-| IIP3, two tones, tt | at least -10 dBm | -7.96 dBm | tt | stretch row, met on the schematic |
-| NF at tt | at most 3.5 dB | 2.27 dB | tt | stretch row, met on the schematic |
-| Q1's current against 3.5 mA x T/300.15 K | within 10% | 5.37% | ss_cold | project row, met on the schematic |
-| Q1's current shift at 5 times the base current | at most 3% | 0.63% | ss_cold | project row, met on the schematic |
-| S21 shift at 5 times the base current | at most 0.5 dB | 0.40 dB | ss_hot | project row, met on the schematic |
+| IIP3, two tones, tt | at least -10 dBm | -3.93 dBm | tt | stretch row, met, core extracted |
+| NF at tt | at most 3.5 dB | 2.54 dB | tt | stretch row, met, core extracted |
+| Q1's current against 3.5 mA x T/300.15 K | within 10% | 5.40% | ss_cold | project row, met, core extracted |
+| Q1's current shift at 5 times the base current | at most 3% | 0.64% | ss_cold | project row, met, core extracted |
+| S21 shift at 5 times the base current | at most 0.5 dB | 0.33 dB | ss_hot | project row, met, core extracted |
 
-![S21 and S11 over 0.5 to 20 GHz at the five corners](doc/s_parameters.png)
+The drawn core alone (`signoff run signoff/core.toml` on the same commit) is DRC clean, matches its schematic in LVS (129 devices, 12 ports) and reads its reference at code 16 at 0.935 to 1.161 of I0 x T/300.15 K over tt, ss_cold and ff_hot, inside the trim range of 0.805 to 1.347.
 
-The plot is made by `make plots` (doc/plots.py) from the rf runs of the same sign-off run. The same run printed an input P1dB of -19.4 dBm at tt, a least mu of 1.07, S22 of -3.3 to -4.1 dB, and Q1's current at 0.95 to 0.97 of four times the replica's at the five corners. The model, the drawn core and its extraction are not built yet, so no figure here comes from the model or from an extracted layout. What is still open stands in signoff/pending.
+![S21, S11 and S22 over 0.5 to 20 GHz at the five corners](doc/s_parameters.png)
+
+The plot is made by `make plots` (doc/plots.py) from the rf runs of the same sign-off run. The same run printed an input P1dB of -15.6 dBm at tt, a least mu of 1.13, S12 at 5.8 GHz of -54.4 to -57.3 dB, S22 of -6.9 to -10.6 dB, and Q1's current at 0.952 to 0.967 of four times the replica's at the five corners. The crossings of the specification's ranges that the corners leave out are recorded in doc/crossings.rst. The model is not built yet, so no figure here comes from the model. What is still open stands in signoff/pending.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the project's machines. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list in signoff/pending, which CI prints.
 
-The configuration signoff/osalna.toml includes the locked corners and rows in signoff/osalna.limits.toml, lists the five leaf blocks as cells, and adds the project rows for Q1's current and the base-current test. Each bench is a command (`python3 benches/run.py BENCH`) that reads itest at code 16 in one ngspice run, computes the code with the production trim routine, then runs the bench's plain decks on that code and shows, by reading itest at code 16 again, that both runs saw the same mismatch draw. A reading outside the trim range applies the nearest end code and prints `trim_reject = 1`. A bench exits non-zero only when a simulation fails.
+There are two configurations. signoff/osalna.toml includes the locked corners and rows in signoff/osalna.limits.toml, gives the drawn core its layout and lists the core's four blocks with their schematics only, so every bench simulates the flat extraction of the whole core, wires between its blocks included. It adds the project rows for Q1's current and the base-current test, and the two circuit faults, which patch a cell and its layout script alike so that LVS still matches and the rows judge the slip. signoff/core.toml (kind analog) runs DRC, LVS and extraction of the core at tt, ss_cold and ff_hot, one row on the core alone from benches/core.sp, and the layout fault (a missing via), which LVS must catch.
+
+Each bench of osalna.toml is a command (`python3 benches/run.py BENCH`) that reads itest at code 16 in one ngspice run, computes the code with the production trim routine, then runs the bench's plain decks on that code and shows, by reading itest at code 16 again, that both runs saw the same mismatch draw. A reading outside the trim range applies the nearest end code and prints `trim_reject = 1`. A bench exits non-zero only when a simulation fails. The benches find Q1 and the replica in the extracted netlist by their nets (base on b1, collector on iref), and the helper bench breaks the loop in its own copy of that netlist at every finger's gate of the helper.
 
 ## Production trim
 
@@ -83,17 +106,26 @@ The tester applies code 16 and reads itest at 27 C and 1.5 V with the pin held a
 
 ## Commands
 
-Run the typical-corner benches and write their table (build/signoff/osalna.sim.BENCH/spec/table.md):
+Draw the core (build/gds/osalna_core.gds); `make all` does this:
+
+    make gds
+
+Run the typical-corner benches side by side and write their table (build/signoff/osalna.sim/spec/table.md):
 
     make typical
+
+Run each block's shortest bench at the crossings of the ranges (outside CI, recorded in doc/crossings.rst):
+
+    make crossings
 
 Run the tests (pytest, then `signoff run` on each configuration in signoff/, then the pending list):
 
     make test
 
-`.ci/run` installs the Python packages of requirements.txt into build/venv and runs `make test`. It needs ngspice 45, `signoff` and the IHP SG13G2 kit under $PDK_ROOT on the machine. The post-processing needs numpy alone so far, and matplotlib draws the plot. scipy and scikit-rf come in with the model's Touchstone extraction.
+`.ci/run` installs the Python packages of requirements.txt into build/venv, runs `make all` and `make test`, and prints the wall time of each step. It needs ngspice 45, `signoff` (with the Magic, Netgen and KLayout that it calls) and the IHP SG13G2 kit under $PDK_ROOT on the machine. The post-processing needs numpy, matplotlib draws the plots, and the klayout package draws the core. scipy and scikit-rf come in with the model's Touchstone extraction. The specification has no logic, so there is no OpenROAD flow.
 
 ## Documents
 
-- doc/design_review.rst: the findings of the plan's review, each with its fix and the run that covers it.
+- doc/design_review.rst: the findings of the reviews of the plan and of the first circuit, each with its fix and the run that covers it.
 - doc/failures.rst: design failures met, with cause and fix.
+- doc/crossings.rst: the crossings of the ranges and what each run showed.

@@ -16,6 +16,7 @@ from osalna import bias, loop, rf, spice, trim  # noqa: E402
 BENCHES = ROOT / "benches"
 LEVELS = ["cells/coils.spice", "cells/osalna_core.spice", "cells/osalna.spice"]
 CORE = "osalna_core"
+HELPER_FINGERS = 16
 KIT_OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 RAMPS_US = (1.0, 100.0)
 SETTLE_WINDOW_US = 40.0
@@ -116,17 +117,6 @@ class Run:
                                              re.IGNORECASE | re.MULTILINE):
             raise SimulationError(f"{stem}: ngspice failed, see {log} and {errors}")
         return spice.read_figures(text)
-
-    def table(self, name, columns):
-        """A plain table that a deck echoed line by line."""
-        path = self.folder / name
-        rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
-        if not rows or any(len(row) != columns for row in rows):
-            raise SimulationError(f"{path} is empty or ragged")
-        values = np.array(rows, dtype=float)
-        if not np.all(np.isfinite(values)):
-            raise SimulationError(f"{path} holds a value that is not finite")
-        return values
 
     def data(self, name, columns, complex_values=False):
         return spice.load_wrdata(self.folder / name, columns, complex_values)
@@ -364,8 +354,9 @@ def insert_loop_probe(netlist, extracted):
     subckt, where = (CORE, "xdut.xcore.") if extracted else ("bias_dist", "xdut.xcore.xbias.")
     text = subckt_body(netlist, subckt)
     helpers = device_paths(netlist, subckt, "sg13_lv_pmos", terminal=1, node="iref")
-    if not helpers or (not extracted and len(helpers) != 1):
-        raise SimulationError(f"expected the helper's lv PMOS with its gate on iref in {subckt}, found {helpers}")
+    expected = HELPER_FINGERS if extracted else 1
+    if len(helpers) != expected:
+        raise SimulationError(f"expected {expected} lv PMOS with the gate on iref in {subckt}, found {helpers}")
     lines = re.sub(r"\n\+", " ", text).splitlines()
     out = []
     for line in lines:

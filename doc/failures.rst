@@ -111,3 +111,14 @@ Start-up and stress transients stalled on an npn13G2
 - Fix: the start-up and stress decks integrate with Gear's method. The 20 ns step then
   runs every corner, in about 25 s a transient, and the stress figure agrees with the
   schematic's within 1 mV at tt.
+
+Fault rebuilds broke each other
+-------------------------------
+
+- Cause: the kit's PCell library writes each preprocessed module to a fixed name in
+  the temp folder and deletes it after the import. signoff rebuilt the GDS for both
+  circuit faults at once, and one run deleted a file that the other still needed
+  (FileNotFoundError on /tmp/via_stack_code_pre.py), so the ptat_resistor_width fault
+  read as a failed build in CI's first run of the drawn core.
+- Fix: layout/draw.py imports the library through a temp folder of its own for each
+  run. Four layout runs started together then wrote four identical GDS files.

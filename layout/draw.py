@@ -1,13 +1,25 @@
 import os
 import pathlib
+import shutil
 import sys
+import tempfile
 
 KIT = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
 sys.path[:0] = [str(KIT / "libs.tech/klayout/python"),
                 str(KIT / "libs.tech/klayout/python/pycell4klayout-api/source/python")]
 
 import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
+
+# The kit's PCell library writes its preprocessed modules under fixed names in the temp
+# folder and deletes them, so two layout runs at once (the faults' rebuilds) broke each
+# other. Each run imports it through a temp folder of its own.
+_PCELL_TEMP = tempfile.mkdtemp(prefix="osalna_pcells_")
+tempfile.tempdir = _PCELL_TEMP
+try:
+    import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
+finally:
+    tempfile.tempdir = None
+    shutil.rmtree(_PCELL_TEMP, ignore_errors=True)
 
 FIXED_CELLS = KIT / "libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"
 

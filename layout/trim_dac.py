@@ -1,5 +1,4 @@
-import klayout.db as db
-from draw import Drawing, um
+from draw import Drawing
 
 # LV ARRAY
 LV_PITCH = 4.38                 # finger pitch of the 2u/4u PMOS
@@ -84,10 +83,6 @@ def nets(leg):
 
 def row_y(r):
     return ARRAY_Y + ROW_PAIR * (r // 2) + (TAP_GAP if r % 2 == 0 else 4.32)
-
-
-def thick_oxide(d, cell, x0, y0, x1, y1):
-    cell.shapes(d.layout.layer(44, 0)).insert(db.Box(um(x0), um(y0), um(x1), um(y1)))
 
 
 def hv_pmos(d, cell, x, y, finger, ng, strap_left=None, strap=True):
@@ -246,7 +241,7 @@ def draw(d):
     d.via(block, 0.6, 0.6, 1.6, 2.6, "m1", "m4")
     d.box(block, "m1", 7.93, 20.4, 8.77, ARRAY_Y)
     d.box(block, "nwell", 4.28, INVERTER_Y[0] - 1.0, 9.09, ARRAY_Y)
-    thick_oxide(d, block, 2.08, INVERTER_Y[0] - 0.62, 7.52, INVERTER_Y[-1] + 1.75)
+    d.box(block, "tgo", 2.08, INVERTER_Y[0] - 0.62, 7.52, INVERTER_Y[-1] + 1.75)
     for k, y in enumerate(INVERTER_Y):
         d.place(block, d.pcell("nmosHV", w="1u", l="0.45u", ng="1"), 3.6, y, 1)
         d.place(block, d.pcell("pmosHV", w="2u", l="0.45u", ng="1"), 6.9, y, 1)

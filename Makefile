@@ -2,11 +2,19 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(PYTHON)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := rf iref startup helper stress tid iip3
+BENCHES := rf iref startup helper stress tid model iip3
 
-.PHONY: all gds typical crossings test pytest signoff pending plots layout-plot clean
+.PHONY: all gds model typical crossings test pytest signoff pending plots layout-plot clean \
+	model-runs shares curves curves-plot touchstone sweeps sweeps-plot
 
-all: gds
+all: gds model
+
+# The small-signal model, compiled for ngspice
+model: build/model/hbt_ss.osdi
+
+build/model/hbt_ss.osdi: model/hbt_ss.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # The drawn core, from its klayout.db script and the kit's PCells
 gds:
@@ -51,6 +59,46 @@ plots:
 # Picture of the drawn core, from its GDS
 layout-plot: gds
 	$(LAYOUT_PYTHON) doc/layout_plot.py build/gds/osalna_core.gds doc/layout.png
+
+# The model bench at the five corners, then the Shapley shares of every corner pair
+# (doc/shares.rst, generated).
+CORNERS5 := tt,ss_cold,ss_hot,ff_cold,ff_hot
+model-runs:
+	signoff sim signoff/osalna.toml model --corner $(CORNERS5) --samples 0 -j 5 --out build/model_runs
+
+shares: model-runs
+	$(PYTHON) -m osalna.shares build/model_runs/spec/model doc/shares.rst --work build/shares --jobs 4
+
+# Datasheet curves at the five corners (outside CI); tables in build/curves/spec
+curves:
+	@mkdir -p build
+	@start=$$(date +%s); \
+	signoff sim benches/curves.toml curves_noise curves_iref curves_transfer --corner $(CORNERS5) \
+	  --samples 0 -j 3 --out build/curves > build/curves.txt 2>&1; status=$$?; cat build/curves.txt; \
+	echo "curves: wall time $$(( $$(date +%s) - start )) s"; exit $$status
+
+# Curve plots from the curves run and the last whole sign-off run
+curves-plot:
+	$(PYTHON) doc/curves_plot.py build/curves build/signoff/osalna doc
+
+# The macro's S-parameters at the five corners, build/touchstone/osalna_CORNER.s2p
+touchstone:
+	$(PYTHON) benches/touchstone.py
+
+# Linearity at tt and base-current tolerance at the five corners (outside CI),
+# recorded in doc/sweeps.rst
+sweeps:
+	@start=$$(date +%s); \
+	signoff sim benches/sweeps.toml linearity --corner tt --samples 0 -j 3 --out build/sweeps_linearity; \
+	linearity=$$?; \
+	signoff sim benches/sweeps.toml base_current --corner $(CORNERS5) --samples 0 -j 3 \
+	  --out build/sweeps_base_current; \
+	base=$$?; \
+	echo "sweeps: wall time $$(( $$(date +%s) - start )) s"; \
+	test $$linearity -eq 0 -a $$base -eq 0
+
+sweeps-plot:
+	$(PYTHON) doc/sweeps_plot.py build/sweeps_linearity/spec build/sweeps_base_current/spec doc
 
 clean:
 	rm -rf build

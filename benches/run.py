@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from osalna import bias, loop, rf, spice, trim  # noqa: E402
+from osalna import bias, extract, loop, model, rf, spice, trim  # noqa: E402
 
 BENCHES = ROOT / "benches"
 LEVELS = ["cells/coils.spice", "cells/osalna_core.spice", "cells/osalna.spice"]
@@ -25,6 +25,10 @@ IREF_PINS_V = (0.3, 0.4, 0.5, 0.6)
 IREF_SUPPLIES_V = (1.35, 1.5, 1.65)
 IREF_TEMPS_C = (-40.0, 27.0, 85.0)
 F0_HZ = 5.8e9
+MODEL_OSDI = ROOT / "build/model/hbt_ss.osdi"
+MODEL_GROUPS = {"q1": 16, "q2": 8, "q4": 8, "q5": 16}
+MODEL_BLOCKS = ("osalna", "osalna_core", "lna_stage", "bias_dist", "ef_buffer")
+PORT_NETS = ("rfin", "rfout", "trim0", "trim1", "trim2", "trim3", "trim4", "itest", "vdd", "vss", "vsse", "vsso")
 
 
 class SimulationError(RuntimeError):
@@ -49,9 +53,10 @@ class Run:
         self._write_spiceinit()
         self._write_probes()
 
-    def _write_spiceinit(self):
+    def _write_spiceinit(self, extra=()):
         osdi = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
         lines = [f"osdi '{osdi / name}'" for name in KIT_OSDI]
+        lines += [f"osdi '{path}'" for path in extra]
         lines.append("set num_threads=1")
         (self.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
@@ -81,17 +86,18 @@ class Run:
     def bits(self, code):
         return {f"b{bit}": (code >> bit) & 1 for bit in range(5)}
 
-    def deck(self, name, tag=None, netlist=None, replace=None, **params):
+    def deck(self, name, tag=None, netlist=None, replace=None, levels=None, **params):
         """Write one deck with the run's header, cells and parameters, run it, return its figures.
 
-        replace maps tokens of the deck's body to the text that stands for them in this run.
+        replace maps tokens of the deck's body to the text that stands for them in this run,
+        and levels, where given, replaces the level files.
         """
         values = dict(vsup=self.vdd, tcorner=self.temp, vtest=0.4, rtest=1e9, **self.bits(self.code))
         values.update(params)
         body = (BENCHES / f"{name}.sp").read_text().splitlines()
         title, body = body[0], body[1:]
         lines = [title, f".include {self.header}", f".include {netlist or self.netlist}"]
-        lines += [f".include {ROOT / level}" for level in self.levels]
+        lines += [f".include {ROOT / level}" for level in (self.levels if levels is None else levels)]
         lines.append(f".include {kit_models() / 'sg13g2_esd.lib'}")
         lines += [f".param {key}={value}" for key, value in values.items()]
         lines += [f".csparam {key}={{{key}}}" for key in values]
@@ -299,9 +305,7 @@ def bench_stress(run):
     trim_sample(run)
     devices = spice.flatten_lv_devices(run.netlist_text + "\n" + "\n".join(
         (ROOT / level).read_text() for level in run.levels), "osalna", "xdut",
-        port_nets=dict(rfin="rfin", rfout="rfout", trim0="trim0", trim1="trim1", trim2="trim2",
-                       trim3="trim3", trim4="trim4", itest="itest", vdd="vdd", vss="vss", vsse="vsse",
-                       vsso="vsso"))
+        port_nets={net: net for net in PORT_NETS})
     nodes = sorted({node for _, _, terminals in devices for node in terminals.values()} - {"0"})
     vectors = " ".join(f"v({node})" for node in nodes)
     (run.folder / "stress_saves.inc").write_text(f"save {vectors}\n")
@@ -320,9 +324,27 @@ def bench_stress(run):
     print(f"* worst lv device {worst[1]} between {worst[2][0]} and {worst[2][1]}")
 
 
+def corner_ibei(run):
+    """vbic_ibei of the run's hbt corner, read from the library section that the header calls."""
+    call = re.search(r"^\.lib\s+(\S*cornerHBT\.lib)\s+(\S+)", run.header.read_text(), re.IGNORECASE | re.MULTILINE)
+    if not call:
+        raise SimulationError(f"{run.header} calls no cornerHBT.lib section")
+    library, section = pathlib.Path(call.group(1)), call.group(2)
+    body = re.search(rf"^\.lib\s+{re.escape(section)}\s*$(.*?)^\.endl", library.read_text(),
+                     re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    value = body and re.search(r"^\.param\s+vbic_ibei\s*=\s*(\S+)", body.group(1), re.IGNORECASE | re.MULTILINE)
+    if not value:
+        raise SimulationError(f"no vbic_ibei in section {section} of {library}")
+    return float(value.group(1))
+
+
 def bench_tid(run):
     trim_sample(run)
-    figures = run.deck("tid")
+    # The kit's corners set vbic_ibei themselves (1.33 slow, 0.67 fast), so five times
+    # the base current is five times the corner's own value.
+    ibei = corner_ibei(run)
+    print(f"ibei_corner = {ibei:g}")
+    figures = run.deck("tid", ibei_after=5 * ibei)
     check_draw(run, figures)
     before, after = figures["iq1_before"], figures["iq1_after"]
     emit("current_shift_pct", abs(after / before - 1) * 100)
@@ -406,6 +428,98 @@ def bench_core(run):
     emit("iref_ratio", trim.TEST_RATIO * reading / float(bias.ptat_target(run.temp)))
 
 
+def model_groups(run):
+    """Q1, Q2 and Q4 as (instance paths, terminal nodes of the first) from the macro's netlist.
+
+    Q1 is every npn13G2 in the core with its base on b1, Q2 every one with its emitter
+    on Q1's collector, and Q4 every one in the buffer with its base on c2.
+    """
+    text = run.netlist_text + "\n" + "\n".join((ROOT / level).read_text() for level in run.levels)
+    devices = spice.flatten_devices(text, "osalna", "xdut", {net: net for net in PORT_NETS},
+                                    model_prefix="npn13g2", terminals=("c", "b", "e", "s"))
+    core = [device for device in devices if device[0].startswith("xdut.xcore.")]
+    q1 = [device for device in core if device[2]["b"] == "xdut.b1"]
+    collectors = {device[2]["c"] for device in q1}
+    if len(collectors) != 1:
+        raise SimulationError(f"Q1's instances sit on {len(collectors)} collector nets")
+    q2 = [device for device in core if device[2]["e"] in collectors]
+    q4 = [device for device in devices if device[0].startswith("xdut.xbuf.") and device[2]["b"] == "xdut.c2"]
+    q5 = [device for device in devices if device[0].startswith("xdut.xbuf.") and device[2]["b"] == "xdut.vbn"]
+    groups = {"q1": q1, "q2": q2, "q4": q4, "q5": q5}
+    for name, count in MODEL_GROUPS.items():
+        if len(groups[name]) != count:
+            raise SimulationError(f"found {len(groups[name])} {name} instances, expected {count}")
+        if len({tuple(sorted(device[2].items())) for device in groups[name]}) != 1:
+            raise SimulationError(f"the {name} instances do not share their nets")
+    return {name: ([device[0] for device in group], group[0][2]) for name, group in groups.items()}
+
+
+def node_vector(node):
+    return "0" if node == "0" else f"v({node})"
+
+
+def write_model_probes(run, groups):
+    lines = []
+    for name, (paths, terminals) in groups.items():
+        for current in ("ic", "ib"):
+            lines.append(f"let {name}_{current} = " + " + ".join(f"@q.{path}.qnpn13g2[{current}]" for path in paths))
+        for terminal, node in terminals.items():
+            lines.append(f"let {name}_v{terminal} = {node_vector(node)}")
+        for key in ("ic", "ib", "vc", "vb", "ve", "vs"):
+            lines.append(f'echo "{name}_{key} = $&{name}_{key}"')
+    (run.folder / "model_probes.inc").write_text("\n".join(lines) + "\n")
+
+
+def bench_model(run):
+    """hbt_ss from lone-device two-ports at the trimmed bias, in the macro's passive network."""
+    trim_sample(run)
+    groups = model_groups(run)
+    write_model_probes(run, groups)
+    figures = run.deck("model_op")
+    check_draw(run, figures)
+    transistor_s21 = model.s21_db(run.folder, "transistor_sp.txt")
+    emit("s21_db", transistor_s21)
+    check_draw(run, run.deck("rf_noise"), "noise_draw_drift_ppm")
+    transistor_nf = model.nf_db(run.folder)
+    emit("nf_db", transistor_nf)
+
+    # LONE DEVICES
+    cards = {}
+    for name, count in MODEL_GROUPS.items():
+        bias = {f"device_v{terminal}": figures[f"{name}_v{terminal}"] for terminal in "cbes"}
+        lone = run.deck("device", tag=f"device_{name}", **bias)
+        ic, ib = figures[f"{name}_ic"], figures[f"{name}_ib"]
+        emit(f"{name}_bias_ratio", count * lone["device_ic"] / ic)
+        table = run.data("device_sp.txt", 5, complex_values=True)
+        freq, s = two_port(table)
+        touchstone = run.folder / f"{name}.s2p"
+        extract.write_two_port(touchstone, freq, s)
+        parameters = extract.extract(extract.read_two_port(touchstone)).scaled(count)
+        for key, value in parameters.as_dict().items():
+            print(f"{name}_{key} = {value:.5g}")
+        cards[name] = (parameters, ib, ic)
+
+    # MODEL NETWORK
+    blocks = {block: (ROOT / "cells" / f"{block}.spice").read_text() for block in MODEL_BLOCKS}
+    caps = model.core_capacitors(run.netlist_text) if run.extracted else []
+    print(f"model_core_caps = {len(caps)}")
+    netlist = run.folder / "model_network.spice"
+    netlist.write_text(model.network(blocks, caps))
+    if not MODEL_OSDI.is_file():
+        raise SimulationError(f"{MODEL_OSDI} is missing; make all compiles it")
+    run._write_spiceinit([MODEL_OSDI])
+    values = model.card_parameters(cards)
+    levels = ["cells/coils.spice"]
+    run.deck("model_sp", netlist=netlist, levels=levels, **values)
+    run.deck("model_noise", netlist=netlist, levels=levels, **values)
+    model_s21 = model.s21_db(run.folder)
+    model_nf = model.nf_db(run.folder)
+    emit("model_s21_db", model_s21)
+    emit("model_nf_db", model_nf)
+    emit("s21_err_db", abs(model_s21 - transistor_s21))
+    emit("nf_err_db", abs(model_nf - transistor_nf))
+
+
 def source_emf(dbm, resistance=50.0):
     """Peak EMF of a source that delivers dbm into a matched load."""
     return 2 * math.sqrt(2 * resistance * 1e-3 * 10 ** (dbm / 10))
@@ -417,6 +531,7 @@ BENCH = {
     "iip3": bench_iip3,
     "rf": bench_rf,
     "iref": bench_iref,
+    "model": bench_model,
     "startup": bench_startup,
     "stress": bench_stress,
     "tid": bench_tid,
@@ -429,7 +544,7 @@ def main(argv):
     run = Run()
     try:
         BENCH[argv[1]](run)
-    except (SimulationError, ValueError, KeyError, OSError) as failure:
+    except (SimulationError, model.ModelError, ValueError, KeyError, OSError) as failure:
         print(f"run.py: {failure}", file=sys.stderr)
         return 1
     return 0

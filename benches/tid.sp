@@ -1,5 +1,6 @@
 osalna base current times 5 after trim
-* vbic_ibei scales the ideal base current of every npn13G2 in the kit.
+* vbic_ibei scales the ideal base current of every npn13G2 in the kit; ibei_after is
+* five times the corner's own value.
 
 .include fixture.inc
 vsupply supply 0 {vsup}
@@ -19,7 +20,7 @@ let s21_before_db = db(S_2_1[1])
 echo "s21_before_db = $&s21_before_db"
 
 * AFTER
-alterparam vbic_ibei=5
+alterparam vbic_ibei=$&ibei_after
 reset
 op
 .include probes.inc

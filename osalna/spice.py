@@ -148,6 +148,12 @@ def flatten_lv_devices(netlist_text, top_subckt, prefix, port_nets=None):
     from the top level. port_nets maps each port of top_subckt to its net in the caller and
     defaults to the port names themselves. gnd and 0 are the global ground "0".
     """
+    return flatten_devices(netlist_text, top_subckt, prefix, port_nets, LV_PREFIX, TERMINALS)
+
+
+def flatten_devices(netlist_text, top_subckt, prefix, port_nets=None, model_prefix=LV_PREFIX,
+                    terminals=TERMINALS):
+    """Every kit device whose model starts with model_prefix, as flatten_lv_devices returns them."""
     subcircuits, global_nets = _parse_subcircuits(netlist_text)
     top = top_subckt.lower()
     if top not in subcircuits:
@@ -163,19 +169,21 @@ def flatten_lv_devices(netlist_text, top_subckt, prefix, port_nets=None):
     outer = {port: "0" if net in GROUND_NAMES else net for port, net in outer.items()}
 
     devices = []
-    _walk(subcircuits, global_nets, top, prefix.lower(), outer, devices, (top,))
+    select = (model_prefix.lower(), tuple(terminals))
+    _walk(subcircuits, global_nets, top, prefix.lower(), outer, devices, (top,), select)
     return devices
 
 
-def _walk(subcircuits, global_nets, name, path, port_map, devices, stack):
+def _walk(subcircuits, global_nets, name, path, port_map, devices, stack, select):
+    model_prefix, terminals = select
     for instance, nodes, model in subcircuits[name]["instances"]:
         instance_path = f"{path}.{instance}"
         nets = [_node_name(node, path, port_map, global_nets) for node in nodes]
 
-        if model.startswith(LV_PREFIX):
-            if len(nets) != len(TERMINALS):
-                raise ValueError(f"{instance_path}: {model} takes 4 nodes, got {len(nets)}")
-            devices.append((instance_path, model, dict(zip(TERMINALS, nets))))
+        if model.startswith(model_prefix):
+            if len(nets) != len(terminals):
+                raise ValueError(f"{instance_path}: {model} takes {len(terminals)} nodes, got {len(nets)}")
+            devices.append((instance_path, model, dict(zip(terminals, nets))))
         elif model in subcircuits:
             child_ports = subcircuits[model]["ports"]
             if len(nets) != len(child_ports):
@@ -183,7 +191,7 @@ def _walk(subcircuits, global_nets, name, path, port_map, devices, stack):
             if model in stack:
                 raise ValueError(f"{instance_path}: {model} instantiates itself")
             _walk(subcircuits, global_nets, model, instance_path,
-                  dict(zip(child_ports, nets)), devices, stack + (model,))
+                  dict(zip(child_ports, nets)), devices, stack + (model,), select)
         elif not _is_kit_device(model):
             raise ValueError(f"{instance_path}: unknown subcircuit {model}")
 

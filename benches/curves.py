@@ -120,17 +120,5 @@ BENCH = {
 }
 
 
-def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCH:
-        raise SystemExit(f"usage: curves.py {{{'|'.join(BENCH)}}}")
-    sim = run.Run()
-    try:
-        BENCH[argv[1]](sim)
-    except (run.SimulationError, ValueError, KeyError, OSError) as failure:
-        print(f"curves.py: {failure}", file=sys.stderr)
-        return 1
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    sys.exit(run.dispatch(BENCH, sys.argv, "curves.py"))

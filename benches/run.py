@@ -538,17 +538,18 @@ BENCH = {
 }
 
 
-def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCH:
-        raise SystemExit(f"usage: run.py {{{'|'.join(BENCH)}}}")
+def dispatch(benches, argv, script, extra=()):
+    """Run the bench named by argv[1]; only benches named in extra take further arguments."""
+    if len(argv) < 2 or argv[1] not in benches or (len(argv) > 2 and argv[1] not in extra):
+        raise SystemExit(f"usage: {script} {{{'|'.join(benches)}}}")
     run = Run()
     try:
-        BENCH[argv[1]](run)
+        benches[argv[1]](run, *argv[2:])
     except (SimulationError, model.ModelError, ValueError, KeyError, OSError) as failure:
-        print(f"run.py: {failure}", file=sys.stderr)
+        print(f"{script}: {failure}", file=sys.stderr)
         return 1
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    sys.exit(dispatch(BENCH, sys.argv, "run.py"))

@@ -54,7 +54,8 @@ def single_tone(context, level):
     return figures, {"pout": pout}
 
 
-def bench_linearity(context, levels=LEVELS_DBM):
+def bench_linearity(context, *chosen):
+    levels = np.array(sorted(float(level) for level in chosen)) if chosen else LEVELS_DBM
     run.trim_sample(context)
 
     # The two-tone runs are the longest, so they are queued first.
@@ -149,20 +150,5 @@ BENCH = {
 }
 
 
-def main(argv):
-    if len(argv) < 2 or argv[1] not in BENCH or (argv[1] != "linearity" and len(argv) > 2):
-        raise SystemExit(f"usage: sweeps.py {{{'|'.join(BENCH)}}}, or sweeps.py linearity LEVEL_DBM ...")
-    context = run.Run()
-    try:
-        if argv[2:]:
-            BENCH[argv[1]](context, np.array(sorted(float(level) for level in argv[2:])))
-        else:
-            BENCH[argv[1]](context)
-    except (run.SimulationError, ValueError, KeyError, OSError) as failure:
-        print(f"sweeps.py: {failure}", file=sys.stderr)
-        return 1
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    sys.exit(run.dispatch(BENCH, sys.argv, "sweeps.py", extra=("linearity",)))

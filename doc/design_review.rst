@@ -129,7 +129,11 @@ built yet.
      - The second circuit fault was a slip in the model, which is not a circuit.
      - Both circuit faults are SPICE slips; the Cbe slip moves the model's S21 as well.
      - Both fault entries caught.
-     - Both caught (spec:startup and spec:s11). The model's side waits for the model.
+     - Both caught (spec:startup and spec:s11). With cbe_size applied, the model's S21
+       rose by 1.71 dB at tt, 1.49 dB at ff_cold and 1.90 dB at ss_hot, against 1.75,
+       1.53 and 1.97 dB for the transistors (model bench at those three corners on
+       eba8cf8 with the patch applied to a copy), so the model follows the slip to
+       within 0.07 dB.
    * - R14
      - low
      - With Le of 90 to 180 pH the unextracted ground return of about 0.1 nH was as
@@ -295,3 +299,44 @@ signoff/core.toml`` on the same commit.
      - The whole osalna.toml run took 1207 s here, faults included, and core.toml 18 s.
        The two-tone record at 5 ps read IIP3 0.06 dB above the same run at 2 ps, on
        the schematic at tt.
+
+Review of the model
+-------------------
+
+The model was checked against the transistors on the extracted core before its row was
+written down. The outcome is from the model bench (``signoff sim signoff/osalna.toml
+model``) at the five corners on eba8cf8, unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - outcome
+   * - M1
+     - high
+     - With three hbt_ss instances and the buffer's sink open, the model read S21
+       0.82 dB below the transistors at tt (on 1b149f5). The sink has a negative
+       output conductance at 5.8 GHz, -5.8 mS, because its base is decoupled to vss
+       and its emitters return on vsso.
+     - The sink is a fourth hbt_ss instance with its base network, extracted like the
+       others (doc/failures.rst).
+     - model_s21 met, 0.32 to 0.47 dB (worst ss_hot); model NF within 0.01 to 0.14 dB
+       of the transistors'.
+   * - M2
+     - medium
+     - The base-current test set vbic_ibei to 5 outright, which the kit's corners had
+       already scaled, so it tested 3.76 and 7.46 times.
+     - Five times the corner's own value, read from the kit's library.
+     - tid_s21 0.48 dB at ss_hot against 0.5 dB; the sweep of doc/sweeps.rst.
+   * - M3
+     - medium
+     - At ss_hot (1.35 V, 85 C) the bias holds to six times the base current and then
+       fails: the helper's pull-up runs out of headroom and the follower cuts off,
+       with Q1 37% low at ten times.
+     - None in this circuit. The specification asks for five times, and the margin to
+       the collapse is recorded.
+     - Base-current sweep, doc/sweeps.rst.

@@ -122,3 +122,45 @@ Fault rebuilds broke each other
   read as a failed build in CI's first run of the drawn core.
 - Fix: layout/draw.py imports the library through a temp folder of its own for each
   run. Four layout runs started together then wrote four identical GDS files.
+
+Model S21 0.8 dB low with the buffer's sink left open
+-----------------------------------------------------
+
+- Cause: the first model network held Q1, Q2 and Q4 as hbt_ss instances and left the
+  buffer's 16-instance sink open, as an ideal current source. It read S21 0.82 dB below
+  the transistors at tt (model bench, ``signoff sim signoff/osalna.toml model --corner tt``
+  on the circuits of 1b149f5). Split at the nodes, 0.5 dB of it was in the follower.
+  A probe in series with the sink's collectors read an admittance of -5.8 mS + j5.6 mS at
+  5.8 GHz. The sink's base (vbn) is decoupled by xcn to vss while its emitters return on
+  vsso, so the 0.1 nH between the two grounds and the sink's base-collector capacitance
+  give it a negative conductance at the buffer's output. With vbn held to vsso by 1 F the
+  real part fell to -0.02 mS, and with the sink replaced by a current source the
+  transistors' buffer gain fell to the model's.
+- Fix: the sink is a fourth hbt_ss instance, extracted like the others from a lone
+  device at its own bias, with its base network (xrn, xcn) taken from bias_dist. The
+  model then agrees within 0.32 to 0.47 dB at the five corners. The circuit keeps its
+  sink as drawn, because 2.4 and 5.6 pF from vbn to vsso only brought the conductance to
+  -4.6 and -3.6 mS; its share of the gain is inside every K and S22 figure of the
+  transistor benches.
+
+Base-current test at 3.8 and 7.5 times
+--------------------------------------
+
+- Cause: the tid bench set the kit's vbic_ibei to 5 outright. The kit's hbt corners set
+  it themselves (1.33 slow, 0.67 fast), so the slow corners ran at 3.76 times their own
+  base current and the fast corners at 7.46 times. The base-current sweep of
+  doc/sweeps.rst showed this, since its shifts at those factors matched the sign-off
+  figures.
+- Fix: the bench reads vbic_ibei from the cornerHBT.lib section that the run's header
+  calls and sets five times that. ss_hot is now the worst corner, at 0.48 dB against
+  the 0.5 dB of the project row and 0.89% of Q1's current (``signoff sim
+  signoff/osalna.toml tid --corner ss_hot,ff_cold`` on eba8cf8).
+
+Two-tone runs stopped near compression
+--------------------------------------
+
+- Cause: in the linearity sweep the trapezoidal rule stopped with "timestep too small"
+  at -12.5, -5, -2.5 and 0 dBm per tone, in Q1, Q2 or Q4 (doc/sweeps.rst).
+- Fix: none in the bench yet. Gear's method runs these levels, but it moves IIP3 at
+  -30 dBm by 0.37 dB against the trapezoidal rule, so the recorded table keeps the
+  trapezoidal figures and lists the four levels as failed.

@@ -100,8 +100,8 @@ Failed runs
 Four two-tone runs stopped with "timestep too small". At 0, -2.5 and -5 dBm they stopped
 within the first 0.43 ns, in one of Q2's instances (0 and -5 dBm) or of Q1's (-2.5 dBm),
 and at -12.5 dBm at 19.6 ns in one of Q4's. The
-bench therefore exited 1, with every other figure printed. We repeated the 0 and
--12.5 dBm decks by hand with Gear integration, and both ran through. Gear moved IIP3 at
+bench therefore exited 1, with every other figure printed. The 0 and -12.5 dBm decks
+were repeated outside the bench with Gear integration, and both ran through. Gear moved IIP3 at
 -30 dBm from -3.93 to -3.56 dBm and at -15 dBm from -2.48 to -2.00 dBm, so those repeats
 are not in the table.
 
@@ -169,15 +169,16 @@ within 0.64% and S21 within 0.41 dB.
 
 At ss_hot the shifts grow fastest, and at factor 5 S21 has fallen 0.48 dB, just inside
 the 0.5 dB of the project row. From factor 7 the bias fails: Q1's current drops by 12% at
-factor 7 and 37% at factor 10, and S21 by 1.2 to 3.2 dB. We printed the bias nodes at
-ss_hot by hand for factors 1, 5, 6, 7 and 10 to find the cause. The helper's source must
+factor 7 and 37% at factor 10, and S21 by 1.2 to 3.2 dB. The bias nodes at ss_hot were
+printed from copies of the deck for factors 1, 5, 6, 7 and 10 to find the cause. The helper's source must
 sit above b1 (0.78 V) by the drop of Q1's base current across RB, about 0.19 V at factors
 6 and 7, and it stands at 0.99 V. At 1.35 V the pull-up (xmp1 with its cascode xmc1)
 cannot lift it further, because each has only 0.17 to 0.19 V across it. At factor 7 the replica's collector
 (the helper's gate, iref) rises from 0.68 to 1.10 V and the follower is cut off, so the
 loop no longer sets the bias.
 
-Note that the tid bench of CI sets vbic_ibei to 5 outright, which is 3.76 times the slow
-corners' own value and 7.46 times the fast corners'. Its sign-off figures match this
-sweep at those factors (0.33 dB at ss_hot, 0.64% at ss_cold). With 5 times each corner's
-own value, the worst S21 shift is the 0.48 dB above, at ss_hot.
+These runs showed that the tid bench of CI set vbic_ibei to 5 outright, which is 3.76
+times the slow corners' own value and 7.46 times the fast corners'. Its sign-off figures
+matched this sweep at those factors (0.33 dB at ss_hot, 0.64% at ss_cold). From commit
+eba8cf8 the tid bench reads the corner's own value from the kit's library and sets five
+times it, and its worst S21 shift is the 0.48 dB above, at ss_hot (doc/failures.rst).

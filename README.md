@@ -63,7 +63,7 @@ The picture is made by `make layout-plot` (doc/layout_plot.py) from the GDS.
 
 ## Results
 
-Every figure below is after the production trim, from the run `signoff run signoff/osalna.toml` on the circuits of commit 99ab74e. In that run the core is its layout extracted with capacitance only (no wire resistance), and the buffer, coils and passives outside the core are schematics with their estimated wire loads, all with the package paths of the pin table. signoff prints each of these rows as "met on the schematic", because the buffer is a schematic cell, though the core in every run is the extraction. The worst value over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) is given, and mismatch rows take the worst of 40 fixed-seed samples at each corner named. The specification asks for the mismatch S21 on the schematic; here it runs on the extracted core, which is stricter.
+Every figure below is after the production trim, from the run `signoff run signoff/osalna.toml` on the circuits of commit eba8cf8 (SIGNOFF PASS). In that run the core is its layout extracted with capacitance only (no wire resistance), and the buffer, coils and passives outside the core are schematics with their estimated wire loads, all with the package paths of the pin table. signoff prints each of these rows as "met on the schematic", because the buffer is a schematic cell, though the core in every run is the extraction. The worst value over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) is given, and mismatch rows take the worst of 40 fixed-seed samples at each corner named. The specification asks for the mismatch S21 on the schematic; here it runs on the extracted core, which is stricter.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
@@ -79,18 +79,24 @@ Every figure below is after the production trim, from the run `signoff run signo
 | helper loop phase margin | at least 45 deg | 68.3 deg | ff_cold | met, core extracted |
 | start-up settling after 1 us and 100 us ramps | at most 20 us | 3.43 us | ss_hot | met, core extracted |
 | largest sg13_lv terminal voltage | at most 1.32 V | 1.029 V | ff_hot | met, core extracted |
-| model S21 against transistors | within 0.7 dB | not built | | pending |
+| model S21 against transistors | within 0.7 dB | 0.47 dB | ss_hot | met, model against core extracted |
 | IIP3, two tones, tt | at least -10 dBm | -3.93 dBm | tt | stretch row, met, core extracted |
 | NF at tt | at most 3.5 dB | 2.54 dB | tt | stretch row, met, core extracted |
 | Q1's current against 3.5 mA x T/300.15 K | within 10% | 5.40% | ss_cold | project row, met, core extracted |
-| Q1's current shift at 5 times the base current | at most 3% | 0.64% | ss_cold | project row, met, core extracted |
-| S21 shift at 5 times the base current | at most 0.5 dB | 0.33 dB | ss_hot | project row, met, core extracted |
+| Q1's current shift at 5 times the corner's base current | at most 3% | 0.89% | ss_hot | project row, met, core extracted |
+| S21 shift at 5 times the corner's base current | at most 0.5 dB | 0.48 dB | ss_hot | project row, met, core extracted |
 
 The drawn core alone (`signoff run signoff/core.toml` on the same commit) is DRC clean, matches its schematic in LVS (129 devices, 12 ports) and reads its reference at code 16 at 0.935 to 1.161 of I0 x T/300.15 K over tt, ss_cold and ff_hot, inside the trim range of 0.805 to 1.347.
 
 ![S21, S11 and S22 over 0.5 to 20 GHz at the five corners](doc/s_parameters.png)
 
-The plot is made by `make plots` (doc/plots.py) from the rf runs of the same sign-off run. The same run printed an input P1dB of -15.6 dBm at tt, a least mu of 1.13, S12 at 5.8 GHz of -54.4 to -57.3 dB, S22 of -6.9 to -10.6 dB, and Q1's current at 0.952 to 0.967 of four times the replica's at the five corners. The crossings of the specification's ranges that the corners leave out are recorded in doc/crossings.rst. The model is not built yet, so no figure here comes from the model. What is still open stands in signoff/pending.
+The plot is made by `make plots` (doc/plots.py) from the rf runs of the same sign-off run. The same run printed an input P1dB of -15.6 dBm at tt, a least mu of 1.13, S12 at 5.8 GHz of -54.4 to -57.3 dB, S22 of -6.9 to -10.6 dB, and Q1's current at 0.952 to 0.967 of four times the replica's at the five corners. The crossings of the specification's ranges that the corners leave out are recorded in doc/crossings.rst. The model row is the only one that comes from the model (see below). The datasheet, doc/datasheet.rst, gathers these figures with the curves at the five corners. What is still open stands in signoff/pending.
+
+## Small-signal model
+
+model/hbt_ss.va is a hybrid-pi (gm, r_pi, RB, C_pi, C_mu, ro) with the shot noise of the base and collector currents and the thermal noise of RB. `make all` compiles it with OpenVAF into build/model/hbt_ss.osdi. The model bench (`python3 benches/run.py model`) trims, reads the operating points of Q1, Q2, Q4 and the buffer's sink Q5, simulates one npn13G2 at each bias as a common-emitter two-port, writes it as Touchstone and extracts the parameters with `osalna.extract` (RB = Re(Z11 - Z12), C_pi and C_mu from the Y-parameters at 5.8 GHz once RB is removed, gm, r_pi and ro at 500 MHz). Four hbt_ss instances then run in the macro's passive network, built by `osalna.model` from the same block files, with the extracted core's capacitance at b1, e1, c1 and c2. The sink is the fourth instance because its negative output conductance at 5.8 GHz is worth 0.5 dB of S21 (doc/failures.rst). In the sign-off run the model's S21 is 0.32 to 0.47 dB below the transistors' and its NF within 0.14 dB. With the cbe_size fault the model's S21 moves by 1.71 dB at tt against 1.75 dB for the transistors.
+
+`make shares` runs the model bench at the five corners and writes doc/shares.rst, the Shapley shares of Q1's gm, RB and C_pi and the rest in every corner-to-corner change of S21 and NF (`osalna.shares`). The shares' tests use device figures from "Simple Modeling and Analysis of Total-Ionizing-Dose Effects on Radio-Frequency Low-Noise Amplifier" (Kim et al., 2024), Section 4, Table 3, typed into tests/fixtures/tid_table3.toml.
 
 ## Sign-off
 
@@ -118,14 +124,23 @@ Run each block's shortest bench at the crossings of the ranges (outside CI, reco
 
     make crossings
 
+Record the longer runs outside CI: the datasheet's curves, the Touchstone files, the model's shares, and the linearity and base-current sweeps (doc/curves.rst, doc/shares.rst, doc/sweeps.rst):
+
+    make curves curves-plot
+    make touchstone
+    make shares
+    make sweeps sweeps-plot
+
 Run the tests (pytest, then `signoff run` on each configuration in signoff/, then the pending list):
 
     make test
 
-`.ci/run` installs the Python packages of requirements.txt into build/venv, runs `make all` and `make test`, and prints the wall time of each step. It needs ngspice 45, `signoff` (with the Magic, Netgen and KLayout that it calls) and the IHP SG13G2 kit under $PDK_ROOT on the machine. The post-processing needs numpy, matplotlib draws the plots, and the klayout package draws the core. scipy and scikit-rf come in with the model's Touchstone extraction. The specification has no logic, so there is no OpenROAD flow.
+`.ci/run` installs the Python packages of requirements.txt into build/venv, runs `make all` and `make test`, and prints the wall time of each step. It needs ngspice 45, OpenVAF, `signoff` (with the Magic, Netgen and KLayout that it calls) and the IHP SG13G2 kit under $PDK_ROOT on the machine. The post-processing needs numpy, matplotlib draws the plots, and the klayout package draws the core. scipy and scikit-rf serve the model's Touchstone extraction. The specification has no logic, so there is no OpenROAD flow.
 
 ## Documents
 
 - doc/design_review.rst: the findings of the reviews of the plan and of the first circuit, each with its fix and the run that covers it.
 - doc/failures.rst: design failures met, with cause and fix.
 - doc/crossings.rst: the crossings of the ranges and what each run showed.
+- doc/datasheet.rst: the macro's datasheet, with its curves, the model and the shares tables.
+- doc/curves.rst and doc/sweeps.rst: the records of the curve runs and of the linearity and base-current sweeps.

@@ -67,7 +67,8 @@ model-runs:
 	signoff sim signoff/osalna.toml model --corner $(CORNERS5) --samples 0 -j 5 --out build/model_runs
 
 shares: model-runs
-	$(PYTHON) -m osalna.shares build/model_runs/spec/model doc/shares.rst --work build/shares --jobs 4
+	$(PYTHON) -m osalna.shares build/model_runs/spec/model doc/shares.rst --work build/shares --jobs 4 \
+	  --commit $$(git rev-parse --short HEAD)
 
 # Datasheet curves at the five corners (outside CI); tables in build/curves/spec
 curves:

@@ -3,7 +3,6 @@ import math
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -31,8 +30,8 @@ MODEL_BLOCKS = ("osalna", "osalna_core", "lna_stage", "bias_dist", "ef_buffer")
 PORT_NETS = ("rfin", "rfout", "trim0", "trim1", "trim2", "trim3", "trim4", "itest", "vdd", "vss", "vsse", "vsso")
 
 
-class SimulationError(RuntimeError):
-    pass
+# A failed ngspice run and a bench's own failed check are reported alike.
+SimulationError = spice.NgspiceError
 
 
 # RUN CONTEXT
@@ -55,15 +54,17 @@ class Run:
 
     def _write_spiceinit(self, extra=()):
         osdi = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-        lines = [f"osdi '{osdi / name}'" for name in KIT_OSDI]
-        lines += [f"osdi '{path}'" for path in extra]
-        lines.append("set num_threads=1")
-        (self.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+        spice.write_spiceinit(self.folder, [osdi / name for name in KIT_OSDI] + list(extra))
 
     @property
     def extracted(self):
         """True where the netlist holds the core as one flat, extracted subcircuit."""
         return has_subckt(self.netlist_text, CORE) and not has_subckt(self.netlist_text, "lna_stage")
+
+    @property
+    def macro_text(self):
+        """The netlist and the level files that it does not define, as one text."""
+        return "\n".join([self.netlist_text] + [(ROOT / level).read_text() for level in self.levels])
 
     @property
     def levels(self):
@@ -112,16 +113,7 @@ class Run:
         stem = tag or name
         deck = self.folder / f"{stem}.cir"
         deck.write_text("\n".join(lines) + "\n")
-        # ngspice's notes on stderr can land inside a line of stdout, so the two are kept apart
-        log = self.folder / f"{stem}.log"
-        errors = self.folder / f"{stem}.err"
-        with open(log, "w") as out, open(errors, "w") as err:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=out, stderr=err)
-        text = log.read_text()
-        both = text + errors.read_text()
-        if done.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|Simulation interrupted", both,
-                                             re.IGNORECASE | re.MULTILINE):
-            raise SimulationError(f"{stem}: ngspice failed, see {log} and {errors}")
+        text = spice.run_deck(deck, self.folder)
         return spice.read_figures(text)
 
     def data(self, name, columns, complex_values=False):
@@ -137,10 +129,10 @@ def has_subckt(netlist, name):
 
 
 def subckt_body(netlist, subckt):
-    body = re.search(rf"^\.subckt\s+{subckt}\b.*?^\.ends", netlist, re.IGNORECASE | re.MULTILINE | re.DOTALL)
-    if not body:
-        raise SystemExit(f"run.py: no subcircuit {subckt} in the netlist")
-    return body.group(0)
+    try:
+        return spice.subckt_body(netlist, subckt)
+    except ValueError as missing:
+        raise SystemExit(f"run.py: {missing}") from None
 
 
 def device_paths(netlist, subckt, model, terminal, node):
@@ -303,9 +295,7 @@ def bench_startup(run):
 
 def bench_stress(run):
     trim_sample(run)
-    devices = spice.flatten_lv_devices(run.netlist_text + "\n" + "\n".join(
-        (ROOT / level).read_text() for level in run.levels), "osalna", "xdut",
-        port_nets={net: net for net in PORT_NETS})
+    devices = spice.flatten_lv_devices(run.macro_text, "osalna", "xdut", port_nets={net: net for net in PORT_NETS})
     nodes = sorted({node for _, _, terminals in devices for node in terminals.values()} - {"0"})
     vectors = " ".join(f"v({node})" for node in nodes)
     (run.folder / "stress_saves.inc").write_text(f"save {vectors}\n")
@@ -332,7 +322,7 @@ def corner_ibei(run):
     library, section = pathlib.Path(call.group(1)), call.group(2)
     body = re.search(rf"^\.lib\s+{re.escape(section)}\s*$(.*?)^\.endl", library.read_text(),
                      re.IGNORECASE | re.MULTILINE | re.DOTALL)
-    value = body and re.search(r"^\.param\s+vbic_ibei\s*=\s*(\S+)", body.group(1), re.IGNORECASE | re.MULTILINE)
+    value = body and re.search(r"^\.param\s+vbic_ibei\s*=\s*(\S+)\s*$", body.group(1), re.IGNORECASE | re.MULTILINE)
     if not value:
         raise SimulationError(f"no vbic_ibei in section {section} of {library}")
     return float(value.group(1))
@@ -429,13 +419,13 @@ def bench_core(run):
 
 
 def model_groups(run):
-    """Q1, Q2 and Q4 as (instance paths, terminal nodes of the first) from the macro's netlist.
+    """Q1, Q2, Q4 and Q5 as (instance paths, terminal nodes of the first) from the macro's netlist.
 
     Q1 is every npn13G2 in the core with its base on b1, Q2 every one with its emitter
-    on Q1's collector, and Q4 every one in the buffer with its base on c2.
+    on Q1's collector, Q4 every one in the buffer with its base on c2, and Q5 (the sink)
+    every one there with its base on vbn.
     """
-    text = run.netlist_text + "\n" + "\n".join((ROOT / level).read_text() for level in run.levels)
-    devices = spice.flatten_devices(text, "osalna", "xdut", {net: net for net in PORT_NETS},
+    devices = spice.flatten_devices(run.macro_text, "osalna", "xdut", {net: net for net in PORT_NETS},
                                     model_prefix="npn13g2", terminals=("c", "b", "e", "s"))
     core = [device for device in devices if device[0].startswith("xdut.xcore.")]
     q1 = [device for device in core if device[2]["b"] == "xdut.b1"]
@@ -505,8 +495,6 @@ def bench_model(run):
     print(f"model_core_caps = {len(caps)}")
     netlist = run.folder / "model_network.spice"
     netlist.write_text(model.network(blocks, caps))
-    if not MODEL_OSDI.is_file():
-        raise SimulationError(f"{MODEL_OSDI} is missing; make all compiles it")
     run._write_spiceinit([MODEL_OSDI])
     values = model.card_parameters(cards)
     levels = ["cells/coils.spice"]

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import concurrent.futures
 import pathlib
-import re
 import sys
 
 BENCHES = pathlib.Path(__file__).resolve().parent
@@ -105,23 +104,9 @@ def bench_linearity(context, *chosen):
 
 # BASE CURRENT
 
-def corner_ibei(header):
-    """vbic_ibei of the hbt section that the run's header loads from the kit."""
-    match = re.search(r"^\.lib\s+(\S*cornerHBT\.lib)\s+(\w+)", header.read_text(), re.IGNORECASE | re.MULTILINE)
-    if not match:
-        raise run.SimulationError(f"{header} loads no section of cornerHBT.lib")
-    library, section = pathlib.Path(match.group(1)), match.group(2)
-    body = re.search(rf"^\.lib\s+{section}\s*$(.*?)^\.endl", library.read_text(),
-                     re.IGNORECASE | re.MULTILINE | re.DOTALL)
-    value = body and re.search(r"^\.param\s+vbic_ibei\s*=\s*(\S+)\s*$", body.group(1), re.IGNORECASE | re.MULTILINE)
-    if not value:
-        raise run.SimulationError(f"section {section} of {library} sets no plain vbic_ibei")
-    return float(value.group(1))
-
-
 def bench_base_current(context):
     run.trim_sample(context)
-    ibei = corner_ibei(context.header)
+    ibei = run.corner_ibei(context)
     print(f"ibei_corner = {ibei:g}")
 
     q1, _ = run.core_transistors(context.netlist_text, context.extracted)

@@ -1,7 +1,5 @@
-import os
 import pathlib
 import re
-import subprocess
 
 import numpy as np
 
@@ -20,11 +18,12 @@ class ModelError(RuntimeError):
 
 def _subckt_lines(text, name):
     """Logical lines of one subcircuit's body, comments dropped and continuations joined."""
-    body = re.search(rf"^\.subckt\s+{name}\b.*?^\.ends", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
-    if not body:
-        raise ModelError(f"no subcircuit {name} in the block file")
+    try:
+        body = spice.subckt_body(text, name)
+    except ValueError as missing:
+        raise ModelError(str(missing)) from None
     lines = []
-    for raw in body.group(0).splitlines()[1:-1]:
+    for raw in body.splitlines()[1:-1]:
         line = raw.split(";", 1)[0].rstrip()
         stripped = line.strip()
         if not stripped or stripped.startswith("*"):
@@ -201,20 +200,6 @@ def card_parameters(groups):
 
 # EVALUATION
 
-def run_ngspice(deck, folder):
-    """Run one deck in folder; its .spiceinit must already be there. Returns the log text."""
-    folder = pathlib.Path(folder)
-    log, errors = folder / (deck.stem + ".log"), folder / (deck.stem + ".err")
-    with open(log, "w") as out, open(errors, "w") as err:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=err)
-    text = log.read_text()
-    both = text + errors.read_text()
-    if done.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|Simulation interrupted", both,
-                                         re.IGNORECASE | re.MULTILINE):
-        raise ModelError(f"{deck.name}: ngspice failed, see {log} and {errors}")
-    return text
-
-
 def with_parameters(deck_text, values):
     """The deck with the named .param lines set to new values; every name must be there."""
     lines = deck_text.splitlines()
@@ -248,14 +233,5 @@ def evaluate(sp_deck, noise_deck, values, folder):
     for source, stem in ((sp_deck, "sp"), (noise_deck, "noise")):
         deck = folder / f"evaluate_{stem}.cir"
         deck.write_text(with_parameters(pathlib.Path(source).read_text(), values))
-        run_ngspice(deck, folder)
+        spice.run_deck(deck, folder)
     return {"s21_db": s21_db(folder), "nf_db": nf_db(folder)}
-
-
-def spiceinit(folder, osdi):
-    """Write a .spiceinit that loads the given compiled models, one ngspice thread."""
-    missing = [str(path) for path in osdi if not os.path.isfile(path)]
-    if missing:
-        raise ModelError(f"compiled model missing: {', '.join(missing)} (make all builds it)")
-    lines = [f"osdi '{path}'" for path in osdi] + ["set num_threads=1"]
-    (pathlib.Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")

@@ -1,4 +1,6 @@
+import os
 import re
+import subprocess
 from itertools import combinations
 from pathlib import Path
 
@@ -12,7 +14,47 @@ LV_PREFIX = "sg13_lv_"
 TERMINALS = ("d", "g", "s", "b")
 GROUND_NAMES = ("0", "gnd")
 
+_FAILURE = re.compile(r"^\s*Error|simulation\(s\) aborted|Simulation interrupted", re.IGNORECASE | re.MULTILINE)
 _FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(.*)$")
+
+
+class NgspiceError(RuntimeError):
+    pass
+
+
+# RUNS
+
+def write_spiceinit(folder, osdi):
+    """A .spiceinit that loads the given compiled models and runs one ngspice thread."""
+    missing = [str(path) for path in osdi if not os.path.isfile(path)]
+    if missing:
+        raise NgspiceError(f"compiled model missing: {', '.join(missing)} (make all builds the project's own)")
+    lines = [f"osdi '{path}'" for path in osdi] + ["set num_threads=1"]
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run_deck(deck, folder):
+    """Run one deck in batch mode in folder, with stdout and stderr in files of their own.
+
+    ngspice's notes on stderr can land inside a line of stdout, so the two are kept apart.
+    Returns the log text; an error in either, or a non-zero exit, raises NgspiceError.
+    """
+    deck, folder = Path(deck), Path(folder)
+    log, errors = folder / f"{deck.stem}.log", folder / f"{deck.stem}.err"
+    with open(log, "w") as out, open(errors, "w") as err:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=err)
+    text = log.read_text()
+    if done.returncode != 0 or _FAILURE.search(text + errors.read_text()):
+        raise NgspiceError(f"{deck.stem}: ngspice failed, see {log} and {errors}")
+    return text
+
+
+def subckt_body(netlist, name):
+    """The text of one subcircuit from its .subckt line to its .ends line."""
+    body = re.search(rf"^\.subckt\s+{re.escape(name)}\b.*?^\.ends", netlist, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not body:
+        raise ValueError(f"no subcircuit {name} in the netlist")
+    return body.group(0)
 
 
 # LOG FIGURES

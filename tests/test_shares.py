@@ -3,7 +3,7 @@ import tomllib
 
 import pytest
 
-from osalna import model, shares
+from osalna import model, shares, spice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases"
@@ -22,7 +22,7 @@ def parameters(row):
 
 def lna(tmp_path):
     """evaluate(coalition) on the test LNA, moving from start to end values."""
-    model.spiceinit(tmp_path, [OSDI])
+    spice.write_spiceinit(tmp_path, [OSDI])
 
     def run(start, end):
         def evaluate(coalition):
@@ -84,8 +84,8 @@ def test_gm_rb_and_cpi_together_sum_to_the_change(tmp_path):
 
 
 def test_missing_compiled_model_fails(tmp_path):
-    with pytest.raises(model.ModelError, match="compiled model missing"):
-        model.spiceinit(tmp_path, [tmp_path / "hbt_ss.osdi"])
+    with pytest.raises(spice.NgspiceError, match="compiled model missing"):
+        spice.write_spiceinit(tmp_path, [tmp_path / "hbt_ss.osdi"])
 
 
 def test_deck_parameter_must_be_set_once():

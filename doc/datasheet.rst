@@ -351,7 +351,7 @@ Each change of S21 and NF between two corners is split into the shares of Q1's g
 and C_pi and the rest (every other parameter, the passives and the temperature), each
 share averaged over every order of substitution, so the shares add up to the change. The
 tables come from the model at the five corners (``make shares``, model runs on
-eba8cf8). Q1's gm carries most of the process part of the S21 change, RB1 barely moves
+711f0cd, whose circuits are those of eba8cf8). Q1's gm carries most of the process part of the S21 change, RB1 barely moves
 S21, and the rest, mostly temperature through the passives and the other devices,
 carries most of the NF change.
 

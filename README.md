@@ -94,7 +94,7 @@ The plot is made by `make plots` (doc/plots.py) from the rf runs of the same sig
 
 ## Small-signal model
 
-model/hbt_ss.va is a hybrid-pi (gm, r_pi, RB, C_pi, C_mu, ro) with the shot noise of the base and collector currents and the thermal noise of RB. `make all` compiles it with OpenVAF into build/model/hbt_ss.osdi. The model bench (`python3 benches/run.py model`) trims, reads the operating points of Q1, Q2, Q4 and the buffer's sink Q5, simulates one npn13G2 at each bias as a common-emitter two-port, writes it as Touchstone and extracts the parameters with `osalna.extract` (RB = Re(Z11 - Z12), C_pi and C_mu from the Y-parameters at 5.8 GHz once RB is removed, gm, r_pi and ro at 500 MHz). Four hbt_ss instances then run in the macro's passive network, built by `osalna.model` from the same block files, with the extracted core's capacitance at b1, e1, c1 and c2. The sink is the fourth instance because its negative output conductance at 5.8 GHz is worth 0.5 dB of S21 (doc/failures.rst). In the sign-off run the model's S21 is 0.32 to 0.47 dB below the transistors' and its NF within 0.14 dB. With the cbe_size fault the model's S21 moves by 1.71 dB at tt against 1.75 dB for the transistors.
+model/hbt_ss.va is a hybrid-pi (gm, r_pi, RB, C_pi, C_mu, ro) with the shot noise of the base and collector currents and the thermal noise of RB. `make all` compiles it with OpenVAF into build/model/hbt_ss.osdi. The model bench (`python3 benches/run.py model`) trims, reads the operating points of Q1, Q2, Q4 and the buffer's sink Q5, simulates one npn13G2 at each bias as a common-emitter two-port, writes it as Touchstone and extracts the parameters with `osalna.extract` (RB = Re(Z11 - Z12), C_pi and C_mu from the Y-parameters at 5.8 GHz once RB is removed, gm, r_pi and ro at 500 MHz). Four hbt_ss instances then run in the macro's passive network, built by `osalna.model` from the same block files, with the extracted core's capacitance at b1, e1, c1 and c2. The sink is the fourth instance because its negative output conductance at 5.8 GHz is worth 0.5 dB of S21 (doc/failures.rst). In the sign-off run the model's S21 is 0.32 to 0.47 dB below the transistors' and its NF within 0.14 dB. With the cbe_size fault applied to a copy of eba8cf8, the model bench read the model's S21 1.71 dB higher at tt, against 1.75 dB for the transistors.
 
 `make shares` runs the model bench at the five corners and writes doc/shares.rst, the Shapley shares of Q1's gm, RB and C_pi and the rest in every corner-to-corner change of S21 and NF (`osalna.shares`). The shares' tests use device figures from "Simple Modeling and Analysis of Total-Ionizing-Dose Effects on Radio-Frequency Low-Noise Amplifier" (Kim et al., 2024), Section 4, Table 3, typed into tests/fixtures/tid_table3.toml.
 

@@ -1,4 +1,4 @@
-.subckt bias_dist iref rfbias vcas vbn vdd vss
+.subckt bias_dist iref rfbias vcas vbn vdd vddl vss
 
 * REPLICA
 * Four instances at the density of Q1, collector on iref.
@@ -22,8 +22,8 @@ xcg4 iref vss cap_cmim w=54u l=54u
 * and needs no start-up. It moves with vdd and the rppd corner, which only
 * shifts the helper's own share of the pull-up.
 xmp0 gate gate vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=2.9p ad=2.9p ps=21.2u pd=21.2u
-xrp1 gate cascode vss rppd w=1u l=92u    ; 24 kohm
-xrp2 cascode vss vss rppd w=1u l=54u     ; 14 kohm, cascode gate near 0.35 V
+xrp1 gate cascode vss rppd w=1u l=64u    ; 17 kohm, about 23 uA at 1.35 V and 85 C
+xrp2 cascode vss vss rppd w=1u l=38u     ; 10 kohm, cascode gate near 0.35 V
 
 * PULL-UP
 xmp1 drain gate vdd vdd sg13_lv_pmos w=100u l=0.5u ng=20 as=29p ad=29p ps=212u pd=212u    ; 10 times the reference
@@ -33,11 +33,11 @@ xmc1 helper cascode drain drain sg13_hv_pmos w=100u l=0.45u ng=10 as=29p ad=29p 
 xrb helper rfbias vss rppd w=1u l=9.45u      ; RB, 2.5 kohm
 xrr helper base vss rppd w=1u l=38.3u        ; 4 RB for the replica
 xrn helper vbn vss rppd w=1u l=9.45u         ; 2.5 kohm for the 16 sink instances
-xcn vss vbn cap_cmim w=40u l=40u    ; bottom plate on vbn, where its substrate capacitance only adds decoupling
 
 * CASCODE BASE
-* Q2's base sits within 0.1 V of vdd at 1.35 V and -40 C, so it is fed from
-* vdd through a resistor and never from a current source. Its decoupling sits
-* at Q2's bases in lna_stage.
-xrc vdd vcas vss rppd w=1u l=7.5u            ; 2 kohm
+* Q2's base sits within 0.1 V of the supply at 1.35 V and -40 C, so it is fed
+* through a resistor and never from a current source. It hangs from the load's
+* supply node, as Q2's collector does, and its decoupling sits at Q2's bases in
+* lna_stage. It is drawn beside that decoupling.
+xrc vddl vcas vss rppd w=1u l=1.9u           ; 500 ohm, drops 35 mV at five times Q2's base current
 .ends bias_dist

@@ -1,4 +1,4 @@
-.subckt lna_stage b1 e1 c2 vcas vss
+.subckt lna_stage b1 e1 c2 vcas vddl vss
 
 * INPUT DEVICE
 * Sixteen separate instances so each carries its own area draw and the
@@ -35,6 +35,8 @@ xcbe b1 e1 cap_cmim w=18u l=18u    ; 0.49 pF with the layout's 17 fF from b1 to 
 
 * CASCODE BASE DECOUPLING
 * Kept at Q2's bases, because an inductive base path gives the common-base
-* stage a negative output resistance.
-xcc vcas vss cap_cmim w=50u l=50u    ; 3.75 pF
+* stage a negative output resistance. It returns on the load's supply node,
+* which is decoupled to vsse beside Le's return, so the cascode's base loop
+* closes on chip and never through the bond of vss.
+xcc vcas vddl cap_cmim w=50u l=50u    ; 3.75 pF, bottom plate on vddl
 .ends lna_stage

@@ -105,23 +105,16 @@ def draw(d):
     d.box(cell, "m3", 0.0, 1.0, 1.0, 4.0)
     pins["vss"] = ("m3", (0.0, 1.0, 4.0, 4.0))
 
-    # VBN CAPACITOR
-    # The bottom plate sits on vbn, where its substrate capacitance only adds decoupling.
-    d.place(cell, d.pcell("cmim", w="40u", l="40u"), x0 + 0.6, 92.4)
-    d.box(cell, "m5", 111.0, 104.0, 114.4, 106.5)                     # vss plane reaches out
-    d.box(cell, "tm1", 112.2, 104.0, x0 + 2.0, 106.5)
-    d.via(cell, 112.2, 104.0, 114.3, 106.5, "m5", "tm1")
-
     # RESISTORS
-    # Vertical strips at 3 um pitch; the distribution three start at one height
+    # Vertical strips at 3 um pitch; the distribution resistors start at one height.
+    # xrc is drawn beside the cascode pair's decoupling.
     column = [x0 + 3.0 * k for k in range(10)]
     base_y = 8.0
-    rp1 = [resistor(d, cell, column[k], base_y, 23.0) for k in range(4)]    # 92 um in four
-    rp2 = [resistor(d, cell, column[4 + k], base_y, 27.0) for k in range(2)]  # 54 um in two
+    rp1 = [resistor(d, cell, column[k], base_y, 16.0) for k in range(4)]    # 64 um in four
+    rp2 = [resistor(d, cell, column[4 + k], base_y, 19.0) for k in range(2)]  # 38 um in two
     rb = resistor(d, cell, column[6], base_y, 9.45)
     rr = resistor(d, cell, column[7], base_y, 38.3)
     rn = resistor(d, cell, column[8], base_y, 9.45)
-    rc = resistor(d, cell, column[9], base_y, 7.5)
     chain = rp1 + rp2
     for k in range(5):
         end = 1 if k % 2 == 0 else 0                                    # tops, then bottoms, alternately
@@ -192,10 +185,6 @@ def draw(d):
     d.box(cell, "m3", track["helper"], tops[0][1], track["helper"] + 0.6, source[3])
 
     # VDD
-    pad = head_via(d, cell, rc[1], "m1", "m2", down=-0.6)
-    d.box(cell, "m2", pad[0], pad[1], track["vdd"] + 0.6, pad[3])
-    d.via(cell, track["vdd"], pad[1], track["vdd"] + 0.6, pad[3], "m2", "m3")
-    d.box(cell, "m3", track["vdd"], pad[1], track["vdd"] + 0.6, supply[3])
     d.box(cell, "m3", track["vdd"], supply[1], track["vdd"] + 1.0, 133.0)
     pins["vdd"] = ("m3", (track["vdd"], 132.0, track["vdd"] + 1.0, 133.0))
 
@@ -216,9 +205,9 @@ def draw(d):
     d.box(cell, "m1", foot[0], 4.09, foot[2], foot[3])
 
     # RIGHT-EDGE PINS
-    # b1, base and vbn leave the distribution resistors' feet, vcas the cascode-base
-    # resistor's; each drops on Metal3 to its own height and runs out along it.
-    for name, resistor_heads, height in (("b1", rb, 0.5), ("base", rr, 2.5), ("vcas", rc, 4.5)):
+    # b1, base and vbn leave the distribution resistors' feet; b1 and base drop on
+    # Metal3 to their own heights and run out along them.
+    for name, resistor_heads, height in (("b1", rb, 0.5), ("base", rr, 2.5)):
         pad = head_via(d, cell, resistor_heads[0], "m1", "m3", down=1.4)
         d.box(cell, "m3", pad[0], height, pad[2], pad[3])
         d.box(cell, "m3", pad[0], height, right, height + 1.0)
@@ -226,6 +215,8 @@ def draw(d):
     pad = head_via(d, cell, rn[0], "m1", "m3", down=1.4)
     d.box(cell, "m3", pad[0], pad[1], pad[2], 94.8)
     d.via(cell, pad[0], 93.3, pad[2], 94.8, "m3", "m5")
+    d.box(cell, "m5", pad[0], 93.3, pad[2], 109.0)
+    d.box(cell, "m5", pad[0], 108.0, right - 7.0, 109.0)
     d.via(cell, right - 8.0, 108.0, right - 7.0, 109.0, "m4", "m5")
     d.box(cell, "m4", right - 8.0, 108.0, right, 109.0)
     pins["vbn"] = ("m4", (right - 1.0, 108.0, right, 109.0))

@@ -3,6 +3,7 @@ from draw import Drawing
 CBE_WIDTH = 18.0
 CBE_LENGTH = 18.0
 CC_SIZE = 50.0
+RC_LENGTH = 1.9
 
 # ARRAY
 # Rows from the bottom. The replica row sits at the centroid of Q1's rows, so a
@@ -213,7 +214,27 @@ def draw(d):
     d.via(cell, *band, "m4", "tm1")
     d.box(cell, "tm1", band[0], band[1], band[2], cc_y + 1.0)
     d.place(cell, d.pcell("cmim", w=f"{CC_SIZE}u", l=f"{CC_SIZE}u"), cc_x, cc_y)
-    d.via(cell, trunk[0], cc_y - 0.6, trunk[1], cc_y + 8.0, "m4", "m5")
+
+    # VDDL
+    # The decoupling's bottom plate is the load's supply node. It leaves on Metal5 at
+    # the right edge, towards the buffer that holds the load's own decoupling.
+    plate_right = cc_x + CC_SIZE + 0.6
+    vddl = (cc_y + 20.0, cc_y + 30.0)
+    d.box(cell, "m5", plate_right - 1.0, vddl[0], width, vddl[1])
+    pins["vddl"] = ("m5", (width - 2.5, vddl[0], width, vddl[1]))
+
+    # CASCODE BASE RESISTOR
+    # xrc stands left of Q2's rows, from the vcas bar up to the plate on Metal5.
+    rc_x, rc_y = 0.8, vcas[1] + 2.0
+    d.place(cell, d.pcell("rppd", w="1u", l=f"{RC_LENGTH}u", b="0"), rc_x, rc_y)
+    foot = (rc_x + 0.05, vcas[0], rc_x + 0.95, rc_y - 0.13)
+    d.box(cell, "m1", foot[0], foot[1], foot[2], foot[3])
+    d.via(cell, foot[0], vcas[0], foot[2], vcas[1], "m1", "m3")
+    head = (rc_x + 0.05, rc_y + RC_LENGTH + 0.13, rc_x + 0.95, rc_y + RC_LENGTH + 1.2)
+    d.box(cell, "m1", *head)
+    d.via(cell, *head, "m1", "m5")
+    d.box(cell, "m5", head[0], head[1], head[2], cc_y + 2.0)
+    d.box(cell, "m5", head[0], cc_y + 1.0, cc_x, cc_y + 2.0)
 
     return cell, pins
 

@@ -18,7 +18,7 @@ BOTTOM = -8.0
 TOP = 284.5
 
 # Metal4 verticals in the channel between the bias block and the cascode pair
-CHANNEL = {"iref": 160.0, "vcas": 163.0, "base": 166.0, "b1": 169.0}
+CHANNEL = {"iref": 160.0, "base": 166.0, "b1": 169.0}
 VSS_TRUNK = (172.0, 176.0)
 VDD_RISER = (146.5, 148.5)
 VBN_RISER = 161.5
@@ -83,7 +83,6 @@ def draw(d):
     channel(d, core, "iref", bias["iref_2"], lna["iref"], bias_layer="m4")
 
     # BIAS TO THE CASCODE PAIR
-    channel(d, core, "vcas", bias["vcas"], lna["vcas"])
     channel(d, core, "base", bias["base"], lna["base"])
     channel(d, core, "b1", bias["b1"], lna["b1_2"])
 
@@ -97,7 +96,7 @@ def draw(d):
 
     # PORTS
     ports = {
-        "b1": lna["b1"], "e1": lna["e1"], "c2": lna["c2"],
+        "b1": lna["b1"], "e1": lna["e1"], "c2": lna["c2"], "vddl": lna["vddl"],
         "vbn": ("m3", (RIGHT - 2.0, 119.0, RIGHT, 120.0)),
         "itest": dac["itest"],
         "vdd": ("m4", (VDD_RISER[0] - 10.0, dac["vdd"][1][1], VDD_RISER[1] + 10.0, dac["vdd"][1][3])),

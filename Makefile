@@ -16,9 +16,10 @@ build/model/hbt_ss.osdi: model/hbt_ss.va
 	@mkdir -p build/model
 	openvaf $< -o $@
 
-# The drawn core, from its klayout.db script and the kit's PCells
+# The drawn core and buffer, from their klayout.db scripts and the kit's PCells
 gds:
 	$(LAYOUT_PYTHON) layout/osalna_core.py build/gds/osalna_core.gds
+	$(LAYOUT_PYTHON) layout/ef_buffer.py build/gds/ef_buffer.gds
 
 # Typical-corner benches side by side, one ngspice thread each; the table is
 # build/signoff/osalna.sim/spec/table.md.
@@ -56,9 +57,10 @@ pending:
 plots:
 	$(PYTHON) doc/plots.py build/signoff/osalna/spec/rf doc/s_parameters.png
 
-# Picture of the drawn core, from its GDS
+# Pictures of the drawn core and buffer, from their GDS
 layout-plot: gds
 	$(LAYOUT_PYTHON) doc/layout_plot.py build/gds/osalna_core.gds doc/layout.png
+	$(LAYOUT_PYTHON) doc/layout_plot.py build/gds/ef_buffer.gds doc/buffer_layout.png
 
 # The model bench at the five corners, then the Shapley shares of every corner pair
 # (doc/shares.rst, generated).

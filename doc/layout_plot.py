@@ -13,7 +13,7 @@ SHOWN = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (
 
 def main(argv):
     if len(argv) != 3:
-        raise SystemExit("usage: layout_plot.py CORE_GDS OUTPUT_PNG")
+        raise SystemExit("usage: layout_plot.py GDS OUTPUT_PNG")
     view = lay.LayoutView()
     view.load_layout(argv[1])
     view.load_layer_props(str(LAYER_PROPERTIES))

@@ -61,6 +61,20 @@ The core (ptat_ref, trim_dac, bias_dist and lna_stage) is one layout cell, osaln
 
 The picture is made by `make layout-plot` (doc/layout_plot.py) from the GDS.
 
+## Drawn buffer
+
+The buffer, ef_buffer, is a second layout cell, drawn by layout/ef_buffer.py, and `make gds` writes build/gds/ef_buffer.gds. Its floorplan follows the current loops that the split grounds keep apart:
+
+- Q4's row and the sink's two rows form one 8 by 3 array of npn13G2 in the left column, with ptap1 strips on vss between the rows. The sink's emitters rise at every instance to a Metal5 plane that joins xcv's bottom plate, and Q4's collectors rise to a TopMetal1 strip that runs into xcv's top plate, so the follower's collector loop closes over the array.
+- xcn sits above the array. Its top plate drops onto the same vsso plane and its bottom plate meets the vbn bar.
+- xct and RL sit below the array, between the c2 bar and xcl. The four MIMs of xcl share one vsse plane and bridged top plates, so the load's current returns to vsse through wide plates.
+- xrout and xcout sit at the lower left, and rfout runs along the bottom edge to the right edge. xrfeed crosses the gap between the two banks.
+- c2, vbn, vddl and vss leave on the left edge, which faces the core, vdd and vsso on the top edge, and vsse and rfout on the right edge.
+
+Only ptap1 strips on vss tap the substrate, since a second ground tapping it would be shorted to vss in the extraction. xct's side, RL's length and xrfeed's length are constants at the top of the script, so the tank is retuned in the cell and the layout alike.
+
+![The drawn buffer](doc/buffer_layout.png)
+
 ## Results
 
 Every figure below is after the production trim, from the run `signoff run signoff/osalna.toml` on the circuits of commit eba8cf8 (SIGNOFF PASS). In that run the core is its layout extracted with capacitance only (no wire resistance), and the buffer, coils and passives outside the core are schematics with their estimated wire loads, all with the package paths of the pin table. signoff prints each of these rows as "met on the schematic", because the buffer is a schematic cell, though the core in every run is the extraction. The worst value over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) is given, and mismatch rows take the worst of 40 fixed-seed samples at each corner named. The specification asks for the mismatch S21 on the schematic; here it runs on the extracted core, which is stricter.
@@ -102,7 +116,7 @@ model/hbt_ss.va is a hybrid-pi (gm, r_pi, RB, C_pi, C_mu, ro) with the shot nois
 
 The project needs `signoff`, the sign-off command installed on the project's machines. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list in signoff/pending, which CI prints.
 
-There are two configurations. signoff/osalna.toml includes the locked corners and rows in signoff/osalna.limits.toml, gives the drawn core its layout and lists the core's four blocks with their schematics only, so every bench simulates the flat extraction of the whole core, wires between its blocks included. It adds the project rows for Q1's current and the base-current test, and the two circuit faults, which patch a cell and its layout script alike so that LVS still matches and the rows judge the slip. signoff/core.toml (kind analog) runs DRC, LVS and extraction of the core at tt, ss_cold and ff_hot, one row on the core alone from benches/core.sp, and the layout fault (a missing via), which LVS must catch.
+There are three configurations. signoff/osalna.toml includes the locked corners and rows in signoff/osalna.limits.toml, gives the drawn core its layout and lists the core's four blocks with their schematics only, so every bench simulates the flat extraction of the whole core, wires between its blocks included. It adds the project rows for Q1's current and the base-current test, and the two circuit faults, which patch a cell and its layout script alike so that LVS still matches and the rows judge the slip. signoff/core.toml (kind analog) runs DRC, LVS and extraction of the core at tt, ss_cold and ff_hot, one row on the core alone from benches/core.sp, and the layout fault (a missing via), which LVS must catch. signoff/buffer.toml (kind analog) runs DRC, LVS and extraction of the drawn buffer at the same corners, with one row on the buffer alone from benches/buffer.sp, which is the gain from c2 to rfout at 5.8 GHz into 50 ohm with the sink biased from a replica as in the macro.
 
 Each bench of osalna.toml is a command (`python3 benches/run.py BENCH`) that reads itest at code 16 in one ngspice run, computes the code with the production trim routine, then runs the bench's plain decks on that code and shows, by reading itest at code 16 again, that both runs saw the same mismatch draw. A reading outside the trim range applies the nearest end code and prints `trim_reject = 1`. A bench exits non-zero only when a simulation fails. The benches find Q1 and the replica in the extracted netlist by their nets (base on b1, collector on iref), and the helper bench breaks the loop in its own copy of that netlist at every finger's gate of the helper.
 
@@ -112,7 +126,7 @@ The tester applies code 16 and reads itest at 27 C and 1.5 V with the pin held a
 
 ## Commands
 
-Draw the core (build/gds/osalna_core.gds); `make all` does this:
+Draw the core and the buffer (build/gds/osalna_core.gds, build/gds/ef_buffer.gds); `make all` does this:
 
     make gds
 

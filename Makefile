@@ -2,7 +2,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(PYTHON)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := rf iref startup helper stress tid model iip3
+BENCHES := rf iref startup helper stress tid model iip3 package
 
 .PHONY: all gds model typical crossings test pytest signoff pending plots layout-plot clean \
 	model-runs shares curves curves-plot touchstone sweeps sweeps-plot
@@ -28,12 +28,16 @@ typical:
 	  --out build/signoff/osalna.sim || exit 1; \
 	echo "typical: wall time $$(( $$(date +%s) - start )) s"
 
-# Each block's shortest bench at the crossings of the ranges (outside CI).
+# Each block's shortest bench at the crossings of the ranges, then each package path
+# alone at tt (outside CI).
 CROSSINGS := ss_cold,ff_hot_low,tt_passives_fast,tt_passives_slow
 crossings:
 	@mkdir -p build
 	signoff sim benches/crossings.toml rf iref startup helper --corner $(CROSSINGS) --samples 0 -j 8 \
-	  --out build/crossings > build/crossings.txt 2>&1; status=$$?; cat build/crossings.txt; exit $$status
+	  --out build/crossings > build/crossings.txt 2>&1; status=$$?; \
+	signoff sim benches/crossings.toml package_sweep --corner tt --samples 0 -j 1 \
+	  --out build/crossings_package >> build/crossings.txt 2>&1; package=$$?; \
+	cat build/crossings.txt; test $$status -eq 0 -a $$package -eq 0
 
 test: pytest signoff pending
 

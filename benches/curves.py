@@ -44,9 +44,9 @@ def bench_noise(sim):
     at_f0 = int(np.argmax(on_grid))
     run.emit("nf_db", float(nf[at_f0]))
     run.emit("nf_band_worst_db", rf.band_worst_max(freq, nf, *run.BAND_HZ))
-    best = int(np.argmin(nf))
-    run.emit("nf_min_db", float(nf[best]))
-    run.emit("nf_min_ghz", freq[best] / 1e9)
+    least, at = rf.least_point(freq, nf)
+    run.emit("nf_least_db", least)
+    run.emit("nf_least_ghz", at / 1e9)
     run.emit("nf_3ghz_db", float(nf[0]))
     run.emit("nf_9ghz_db", float(nf[-1]))
 

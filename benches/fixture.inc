@@ -4,13 +4,19 @@
 xdut rfin rfout trim0 trim1 trim2 trim3 trim4 itest vdd vss vsse vsso osalna
 
 * PACKAGE
-* Estimates of the bond wires and package paths. The supply comes in on
-* node supply, and the ports and the tester reference node 0, the board.
-lpkg_vdd supply vdd_pkg 1n
-rpkg_vdd vdd_pkg vdd 0.2
-lpkg_vss vss 0 0.1n
-lpkg_vsse vsse 0 0.1n
-lpkg_vsso vsso 0 0.1n
+* Estimates of the bond wires and package paths, none of them measured. Every
+* bench takes them from here. The supply comes in on node supply, and the
+* ports and the tester reference node 0, the board.
+.param pkg_l_vdd=1n       ; estimate, supply bond and lead
+.param pkg_r_vdd=0.2      ; estimate, supply bond and lead
+.param pkg_l_vss=0.1n     ; estimate, core ground bond
+.param pkg_l_vsse=0.1n    ; estimate, Le's return bond
+.param pkg_l_vsso=0.1n    ; estimate, buffer ground bond
+lpkg_vdd supply vdd_pkg {pkg_l_vdd}
+rpkg_vdd vdd_pkg vdd {pkg_r_vdd}
+lpkg_vss vss 0 {pkg_l_vss}
+lpkg_vsse vsse 0 {pkg_l_vsse}
+lpkg_vsso vsso 0 {pkg_l_vsso}
 
 * CODE
 * Driven by the chip's own logic between vdd and vss

@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from osalna import bias, extract, loop, model, rf, spice, trim  # noqa: E402
+from osalna import bias, extract, loop, model, package, rf, spice, trim  # noqa: E402
 
 BENCHES = ROOT / "benches"
 LEVELS = ["cells/coils.spice", "cells/osalna_core.spice", "cells/osalna.spice"]
@@ -203,6 +203,9 @@ def check_draw(run, figures, name="draw_drift_ppm"):
 
 # BENCHES
 
+REJECTION_BAND_HZ = (0.5e9, 2.5e9)
+
+
 def bench_rf(run):
     trim_sample(run)
     figures = run.deck("rf")
@@ -217,6 +220,7 @@ def bench_rf(run):
     band = two_port(run.data("sp_band.txt", 5, complex_values=True))
     freq, s = wide
     emit("s21_db", float(rf.value_at(freq, rf.db20(s[:, 1, 0]), F0_HZ)))
+    emit("rejection_db", rf.rejection_db(freq, rf.db20(s[:, 1, 0]), F0_HZ, *REJECTION_BAND_HZ))
     emit("s11_band_db", float(rf.band_worst_max(band[0], rf.db20(band[1][:, 0, 0]), *BAND_HZ)))
     emit("s22_db", float(rf.value_at(freq, rf.db20(s[:, 1, 1]), F0_HZ)))
     emit("s12_db", float(rf.value_at(freq, rf.db20(s[:, 0, 1]), F0_HZ)))
@@ -236,6 +240,72 @@ def two_port(table):
     s = np.empty((len(freq), 2, 2), dtype=complex)
     s[:, 0, 0], s[:, 1, 0], s[:, 0, 1], s[:, 1, 1] = table[:, 1:].T
     return freq, s
+
+
+# PACKAGE BOX
+
+PACKAGE_SWEEP = ("sp lin 391 0.5g 20g", 391, 0.5e9, 20e9)  # the rf deck's wide grid
+
+
+def package_runs(run, cases, tag):
+    """S-parameters of every package case from one ngspice run, as (freq, [s of each case]).
+
+    The deck alters the package elements between its sp analyses, so the netlist is read
+    once and the draw is checked once for every case.
+    """
+    command, points, start, stop = PACKAGE_SWEEP
+    names = [f"{tag}_{index:02d}.txt" for index in range(len(cases))]
+    lines = []
+    for case, name in zip(cases, names):
+        (run.folder / name).unlink(missing_ok=True)
+        lines.append(f"* {package.describe(case)}")
+        lines += package.alter_lines(case)
+        lines += [command, f"wrdata {name} S_1_1 S_2_1 S_1_2 S_2_2", "destroy $curplot"]
+    (run.folder / "package_cases.inc").write_text("\n".join(lines) + "\n")
+    check_draw(run, run.deck("package", tag=tag))
+
+    spectra = []
+    for name in names:
+        freq, s = two_port(run.data(name, 5, complex_values=True))
+        if freq.size != points or not np.allclose([freq[0], freq[-1]], [start, stop]):
+            raise SimulationError(f"{name} holds {freq.size} points from {freq[0]:g} to {freq[-1]:g} Hz, "
+                                  f"expected {points} from {start:g} to {stop:g}")
+        spectra.append(s)
+    return freq, spectra
+
+
+def write_package_table(run, name, cases, freq, spectra):
+    rows = []
+    for case, s in zip(cases, spectra):
+        k, _, at = package.least_k(freq, [s])
+        rows.append([case[path] for path in package.PATHS]
+                    + [k, at / 1e9, rf.value_at(freq, rf.db20(s[:, 1, 0]), F0_HZ)])
+    header = [f"{path}_factor" for path in package.PATHS] + ["k_least", "k_least_ghz", "s21_db"]
+    np.savetxt(run.folder / name, rows, fmt="%.4g", header=" ".join(header))
+
+
+def bench_package(run):
+    trim_sample(run)
+    cases = package.box_corners()
+    freq, spectra = package_runs(run, cases, "package_box")
+    write_package_table(run, "package_box.txt", cases, freq, spectra)
+    k, index, at = package.least_k(freq, spectra)
+    emit("k_package", k)
+    emit("k_package_ghz", at / 1e9)
+    for path, factor in cases[index].items():
+        print(f"k_package_{path} = {factor:g}")
+    print(f"* least K with {package.describe(cases[index])}, at {at / 1e9:.4g} GHz")
+
+
+def bench_package_sweep(run):
+    trim_sample(run)
+    cases = package.path_sweep()
+    freq, spectra = package_runs(run, cases, "package_sweep")
+    write_package_table(run, "package_sweep.txt", cases, freq, spectra)
+    for case, s in zip(cases, spectra):
+        tag = package.sweep_tag(case)
+        emit(f"k_{tag}", package.least_k(freq, [s])[0])
+        emit(f"s21_{tag}_db", rf.value_at(freq, rf.db20(s[:, 1, 0]), F0_HZ))
 
 
 def bench_iref(run):
@@ -520,6 +590,8 @@ BENCH = {
     "rf": bench_rf,
     "iref": bench_iref,
     "model": bench_model,
+    "package": bench_package,
+    "package_sweep": bench_package_sweep,
     "startup": bench_startup,
     "stress": bench_stress,
     "tid": bench_tid,

@@ -111,6 +111,22 @@ def band_worst_min(freq, values, fmin, fmax):
     return float(np.min(_real_band(freq, values, fmin, fmax)))
 
 
+def least_point(freq, values):
+    """Smallest value over the whole sweep and its frequency; the lower frequency wins a tie."""
+    freq, values = _frequency_axis(freq, values)
+    if values.ndim != 1 or values.size == 0:
+        raise ValueError("values must be one-dimensional and not empty")
+    if np.iscomplexobj(values):
+        raise ValueError("a least value needs real values, so take dB or magnitude first")
+    index = int(np.argmin(values))
+    return float(values[index]), float(freq[index])
+
+
+def rejection_db(freq, s21_db, f0, fmin, fmax):
+    """S21 at f0 less the greatest S21 from fmin to fmax, in dB."""
+    return value_at(freq, s21_db, f0) - band_worst_max(freq, s21_db, fmin, fmax)
+
+
 def value_at(freq, values, f0):
     """Linear interpolation at f0 inside the swept range."""
     freq, values = _frequency_axis(freq, values)

@@ -298,3 +298,57 @@ def test_p1db_failures():
     pout[3] = np.nan
     with pytest.raises(ValueError):
         rf.p1db_dbm(pin, pout)
+
+
+# LEAST POINT AND REJECTION
+
+def test_least_point():
+    freq = np.array([3e9, 4e9, 5e9, 6e9])
+    assert rf.least_point(freq, [2.6, 2.1, 2.3, 2.5]) == (2.1, 4e9)
+    assert rf.least_point(freq, [2.6, 2.3, 2.1, 2.5]) == (2.1, 5e9)
+    assert rf.least_point(freq[:2], [1.0, 2.0]) == (1.0, 3e9)
+    assert rf.least_point(freq[:2], [2.0, 1.0]) == (1.0, 4e9)
+    assert rf.least_point(freq[:3], [1.5, 1.5, 1.7]) == (1.5, 3e9)  # a tie keeps the lower frequency
+
+
+def test_least_point_failures():
+    freq = np.array([3e9, 4e9, 5e9])
+    for values in ([], [1.0, math.nan, 2.0], [1.0, 2.0], [1j, 2.0, 3.0], np.ones((3, 2)), ["a", "b", "c"]):
+        with pytest.raises(ValueError):
+            rf.least_point(freq, values)
+
+
+REJECTION_FREQ = np.array([0.5, 1.0, 1.5, 2.0, 2.5, 3.0, 5.8]) * 1e9
+
+
+@pytest.mark.parametrize("low_band", [[7.0, 1.0, 2.0, 3.0, 4.0], [4.0, 3.0, 2.0, 1.0, 7.0], [1.0, 2.0, 7.0, 3.0, 0.0]])
+def test_rejection_takes_the_greatest_s21_below_the_band(low_band):
+    s21_db = np.array(low_band + [12.0, 15.0])  # 3 GHz is outside the low band and higher than all of it
+    assert rf.rejection_db(REJECTION_FREQ, s21_db, 5.8e9, 0.5e9, 2.5e9) == pytest.approx(8.0)
+
+
+def test_rejection_sign_and_interpolation():
+    s21_db = np.array([-2.0, -1.0, -3.0, -4.0, -5.0, 0.0, 14.0])
+    assert rf.rejection_db(REJECTION_FREQ, s21_db, 5.8e9, 0.5e9, 2.5e9) == pytest.approx(15.0)
+    # 4.4 GHz lies halfway from 3 to 5.8 GHz, so S21 there is 7 dB
+    assert rf.rejection_db(REJECTION_FREQ, s21_db, 4.4e9, 0.5e9, 2.5e9) == pytest.approx(8.0)
+    gainless = np.array([10.0, 10.0, 10.0, 10.0, 10.0, 0.0, 4.0])
+    assert rf.rejection_db(REJECTION_FREQ, gainless, 5.8e9, 0.5e9, 2.5e9) == pytest.approx(-6.0)
+
+
+def test_rejection_failures():
+    s21_db = np.array([1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 15.0])
+    with pytest.raises(ValueError):
+        rf.rejection_db(REJECTION_FREQ, s21_db, 6.0e9, 0.5e9, 2.5e9)  # f0 beyond the sweep
+    with pytest.raises(ValueError):
+        rf.rejection_db(REJECTION_FREQ, s21_db, 5.8e9, 0.1e9, 0.4e9)  # no point in the band
+    with pytest.raises(ValueError):
+        rf.rejection_db(REJECTION_FREQ, s21_db, 5.8e9, 2.5e9, 0.5e9)  # band reversed
+    with pytest.raises(ValueError):
+        rf.rejection_db(REJECTION_FREQ, s21_db[:-1], 5.8e9, 0.5e9, 2.5e9)
+    garbled = s21_db.copy()
+    garbled[2] = math.nan
+    with pytest.raises(ValueError):
+        rf.rejection_db(REJECTION_FREQ, garbled, 5.8e9, 0.5e9, 2.5e9)
+    with pytest.raises(ValueError):
+        rf.rejection_db(REJECTION_FREQ, s21_db * (1 + 1j), 5.8e9, 0.5e9, 2.5e9)

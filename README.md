@@ -45,7 +45,7 @@ Q1's collector current is a fixed multiple of a trimmed PTAT current, so gm = Ic
 | vsse | ground | Le's return, Q1's emitter path only |
 | vsso | ground | the buffer's sink and the supply decoupling |
 
-The three grounds must be bonded apart. The benches assume, as estimates, 1 nH in series with 0.2 ohm from the board's supply to vdd and 0.1 nH from each of vss, vsse and vsso to the board's ground, which is also the reference of the RF ports and the tester. With one shared ground path the least K fell below 1 (doc/failures.rst). The RF pads carry the kit's 2 kV ESD pair between vdd and vss.
+The three grounds must be bonded apart. The benches assume, as estimates, 1 nH in series with 0.2 ohm from the board's supply to vdd and 0.1 nH from each of vss, vsse and vsso to the board's ground, which is also the reference of the RF ports and the tester. These estimates are parameters of benches/fixture.inc (pkg_l_vdd, pkg_r_vdd, pkg_l_vss, pkg_l_vsse and pkg_l_vsso), which every bench and block testbench includes. With one shared ground path the least K fell below 1 (doc/failures.rst). The RF pads carry the kit's 2 kV ESD pair between vdd and vss.
 
 ## Drawn core
 
@@ -102,9 +102,11 @@ model/hbt_ss.va is a hybrid-pi (gm, r_pi, RB, C_pi, C_mu, ro) with the shot nois
 
 The project needs `signoff`, the sign-off command installed on the project's machines. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list in signoff/pending, which CI prints.
 
-There are two configurations. signoff/osalna.toml includes the locked corners and rows in signoff/osalna.limits.toml, gives the drawn core its layout and lists the core's four blocks with their schematics only, so every bench simulates the flat extraction of the whole core, wires between its blocks included. It adds the project rows for Q1's current and the base-current test, and the two circuit faults, which patch a cell and its layout script alike so that LVS still matches and the rows judge the slip. signoff/core.toml (kind analog) runs DRC, LVS and extraction of the core at tt, ss_cold and ff_hot, one row on the core alone from benches/core.sp, and the layout fault (a missing via), which LVS must catch.
+There are two configurations. signoff/osalna.toml includes the locked corners and rows in signoff/osalna.limits.toml, gives the drawn core its layout and lists the core's four blocks with their schematics only, so every bench simulates the flat extraction of the whole core, wires between its blocks included. It adds the project rows for Q1's current, the base-current test, the package box and the rejection below the band, and the two circuit faults, which patch a cell and its layout script alike so that LVS still matches and the rows judge the slip. signoff/core.toml (kind analog) runs DRC, LVS and extraction of the core at tt, ss_cold and ff_hot, one row on the core alone from benches/core.sp, and the layout fault (a missing via), which LVS must catch.
 
 Each bench of osalna.toml is a command (`python3 benches/run.py BENCH`) that reads itest at code 16 in one ngspice run, computes the code with the production trim routine, then runs the bench's plain decks on that code and shows, by reading itest at code 16 again, that both runs saw the same mismatch draw. A reading outside the trim range applies the nearest end code and prints `trim_reject = 1`. A bench exits non-zero only when a simulation fails. The benches find Q1 and the replica in the extracted netlist by their nets (base on b1, collector on iref), and the helper bench breaks the loop in its own copy of that netlist at every finger's gate of the helper.
+
+The package bench runs sixteen sp analyses in one ngspice run, altering the package elements between them, so that each of the vdd path (its inductance and resistance together), vss, vsse and vsso sits at half or twice its estimate in every combination. It prints k_package, the least Rollett K from 0.5 to 20 GHz over the sixteen cases, with the case and frequency where it falls, and writes every case's least K and S21 to package_box.txt in its run folder. The rf bench also prints rejection_db, S21 at 5.8 GHz less the greatest S21 from 0.5 to 2.5 GHz.
 
 ## Production trim
 
@@ -120,7 +122,7 @@ Run the typical-corner benches side by side and write their table (build/signoff
 
     make typical
 
-Run each block's shortest bench at the crossings of the ranges (outside CI, recorded in doc/crossings.rst):
+Run each block's shortest bench at the crossings of the ranges, then each package path alone from half to twice its estimate at tt (outside CI, recorded in doc/crossings.rst):
 
     make crossings
 

@@ -11,24 +11,21 @@ lvsse vsse 0 0.1n
 vsink vsso sink 0    ; meters the sink's current
 lvsso sink 0 0.1n
 
-* LOAD COIL AND CASCODE
-* Q2's collector draws Q1's PTAT current through Lc, as in the macro.
-xlc vddl c2 coil l=0.65n
-bcascode c2 vsse i = 3.5m * (temper + 273.15) / 300.15
+* LOAD COIL
+xlc vddl c2 coil l=0.56n
 
 * SINK BIAS
-* A replica of 4 instances at the reference current, diode-connected through a
-* follower that carries the base currents as the helper does. Its base is fed
-* through 4 RB and the sink's through RB, so both run at the same density.
+* A replica of 4 instances at the reference current, whose collector feeds its own
+* base through 4 RB and the sink's through RB, so both drops match and the sink runs
+* at the replica's density, as the helper arranges in the macro.
 bref vdd iref i = 875u * (temper + 273.15) / 300.15
 vreplica iref collector 0    ; meters the replica's current
-ehelper helper 0 collector 0 1
 xqr1 collector base vss vss npn13G2 Nx=1
 xqr2 collector base vss vss npn13G2 Nx=1
 xqr3 collector base vss vss npn13G2 Nx=1
 xqr4 collector base vss vss npn13G2 Nx=1
-xrr helper base vss rppd w=1u l=38.3u    ; 10 kohm
-xrn helper vbn vss rppd w=1u l=9.45u     ; 2.5 kohm
+xrr collector base vss rppd w=1u l=38.3u    ; 10 kohm
+xrn collector vbn vss rppd w=1u l=9.45u     ; 2.5 kohm
 
 * SIGNAL AND LOAD
 * 1 kohm in series keeps the generator well above the load's impedance at c2, as

@@ -561,10 +561,12 @@ def bench_model(run):
 
     # MODEL NETWORK
     blocks = {block: (ROOT / "cells" / f"{block}.spice").read_text() for block in MODEL_BLOCKS}
-    caps = model.core_capacitors(run.netlist_text) if run.extracted else []
+    caps = model.extracted_capacitors(run.netlist_text) if run.extracted else []
+    buffer_caps = model.extracted_capacitors(run.netlist_text, "ef_buffer")
     print(f"model_core_caps = {len(caps)}")
+    print(f"model_buffer_caps = {len(buffer_caps)}")
     netlist = run.folder / "model_network.spice"
-    netlist.write_text(model.network(blocks, caps))
+    netlist.write_text(model.network(blocks, caps, buffer_caps))
     run._write_spiceinit([MODEL_OSDI])
     values = model.card_parameters(cards)
     levels = ["cells/coils.spice"]

@@ -43,7 +43,7 @@ xcout output rfout cap_cmim w=45u l=45u    ; 3 pF, 9 ohm at 5.8 GHz
 * Lc (0.56 nH, outside) with xct and c2's own capacitance resonates at 5.8 GHz. The
 * load Q near 6 is set by the rejection of 2.5 GHz, and RL sets the gain with it.
 xrl vddl c2 vss rppd w=2u l=1.5u    ; 230 ohm
-xct c2 vddl cap_cmim w=28.5u l=28.5u    ; 1.2 pF, bottom plate on vddl
+xct c2 vddl cap_cmim w=28u l=28u    ; 1.2 pF, bottom plate on vddl
 
 * LOAD SUPPLY
 * The load's node is fed from vdd through a few ohms and decoupled to vsse beside

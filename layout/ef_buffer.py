@@ -2,7 +2,7 @@ import sys
 
 from draw import Drawing
 
-CT_SIZE = 28.5         # xct's side, set by c2's extracted capacitance
+CT_SIZE = 28.0         # xct's side, set by c2's extracted capacitance
 RL_LENGTH = 1.5        # RL, rppd 2 um wide
 RFEED_LENGTH = 4.5     # xrfeed, rsil 2 um wide
 

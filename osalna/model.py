@@ -106,15 +106,16 @@ def card(name):
     return f".model {name} {MODEL} {values}"
 
 
-def network(blocks, caps=()):
-    """The macro with three hbt_ss instances in place of Q1, Q2 and Q4, as one netlist.
+def network(blocks, caps=(), buffer_caps=()):
+    """The macro with four hbt_ss instances in place of Q1, Q2, Q4 and the sink, as one netlist.
 
     blocks maps osalna, osalna_core, lna_stage, bias_dist and ef_buffer to the text of
     their block files. Every part of the macro outside the transistors is taken from
     them, except the bias network behind RB. The helper's source follower drives RB's
-    far end at a few tens of ohms against 2.5 kohm, so that end is returned to vss. The
-    sink of the buffer is a current source and is left open. caps holds the extracted
-    capacitors of the core as (name, node, node, farad) on the core's nets.
+    far end at a few tens of ohms against 2.5 kohm, so that end is returned to vss.
+    caps and buffer_caps hold the extracted capacitors of the core and of the buffer as
+    (name, node, node, farad) on each cell's own nets; those that touch a signal net
+    are kept, with any net that the network does not hold returned to vss.
     """
     osalna, core = blocks["osalna"], blocks["osalna_core"]
     lna_nodes = _instance_nodes(core, "osalna_core", "xlna")
@@ -136,11 +137,7 @@ def network(blocks, caps=()):
 
     # EXTRACTED CAPACITANCE
     nodes = set(q1) | set(q2) | set(lna_nodes) | {"vdd", "vss"}
-    signal = set(q1) | {q2[0]}
-    for name, first, second, value in caps:
-        first, second = (node if node in nodes else "vss" for node in (first, second))
-        if first != second and (first in signal or second in signal):
-            lines.append(f"{name} {first} {second} {value:.6g}")
+    lines += _kept_caps(caps, nodes, signal=set(q1) | {q2[0]})
     lines.append(".ends osalna_core_model")
 
     # BUFFER
@@ -151,6 +148,8 @@ def network(blocks, caps=()):
     lines.append(f"nq4 {' '.join(q4)} q4")
     lines.append(f"nq5 {' '.join(q5)} q5")
     lines += _block(blocks["ef_buffer"], "ef_buffer", buffer_ports, None, lambda parts: not _is_npn(parts))
+    nodes = set(buffer_ports) | set(q4) | set(q5) | {"output"}
+    lines += _kept_caps(buffer_caps, nodes, signal={"c2", q4[2], "output"})
     lines.append(".ends ef_buffer_model")
 
     # MACRO
@@ -165,7 +164,17 @@ def network(blocks, caps=()):
     return "\n".join(lines) + "\n"
 
 
-def core_capacitors(netlist_text, subckt="osalna_core"):
+def _kept_caps(caps, nodes, signal):
+    """Capacitor lines for those caps that touch a signal net, unknown nets on vss."""
+    lines = []
+    for name, first, second, value in caps:
+        first, second = (node if node in nodes else "vss" for node in (first, second))
+        if first != second and (first in signal or second in signal):
+            lines.append(f"{name} {first} {second} {value:.6g}")
+    return lines
+
+
+def extracted_capacitors(netlist_text, subckt="osalna_core"):
     """Capacitors (name, node, node, farad) of one subcircuit of an extracted netlist."""
     try:
         lines = _subckt_lines(netlist_text, subckt)

@@ -36,11 +36,21 @@ def test_extracted_caps_keep_signal_nets_and_return_others_to_vss():
     assert "cw3" not in found
 
 
-def test_core_capacitors_reads_and_rejects():
+def test_extracted_capacitors_reads_and_rejects():
     netlist = ".subckt osalna_core b1 e1\nCw0 b1 e1 1.5e-14\nX1 a b c d npn13g2 nx=1\n.ends\n"
-    assert model.core_capacitors(netlist) == [("Cw0", "b1", "e1", 1.5e-14)]
-    assert model.core_capacitors(".subckt other a\n.ends\n") == []
+    assert model.extracted_capacitors(netlist) == [("Cw0", "b1", "e1", 1.5e-14)]
+    assert model.extracted_capacitors(".subckt other a\n.ends\n") == []
     with pytest.raises(model.ModelError, match="not a number"):
-        model.core_capacitors(".subckt osalna_core b1 e1\nCw0 b1 e1 many\n.ends\n")
+        model.extracted_capacitors(".subckt osalna_core b1 e1\nCw0 b1 e1 many\n.ends\n")
     with pytest.raises(model.ModelError, match="not understood"):
-        model.core_capacitors(".subckt osalna_core b1 e1\nCw0 b1 e1\n.ends\n")
+        model.extracted_capacitors(".subckt osalna_core b1 e1\nCw0 b1 e1\n.ends\n")
+
+
+def test_buffer_caps_keep_c2_and_the_emitter():
+    caps = [("cw0", "c2", "emitter", 12e-15), ("cw1", "emitter", "net_6_133", 2e-16), ("cw2", "vbn", "vsso", 3e-14),
+            ("cw3", "c2", "vddl", 7e-15)]
+    found = instances(model.network(BLOCKS, buffer_caps=caps))
+    assert found["cw0"] == ["c2", "emitter", "1.2e-14"]
+    assert found["cw1"] == ["emitter", "vss", "2e-16"]
+    assert found["cw3"] == ["c2", "vddl", "7e-15"]
+    assert "cw2" not in found

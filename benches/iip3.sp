@@ -7,6 +7,10 @@ vtone2 source tone dc 0 sin(0 {amp2} {f2})
 rsource source rfin 50
 rload rfout 0 50
 
+* KLU runs a sixth faster here and gives the same waveform. It stays out of the
+* project's options because it breaks .noise.
+.option klu
+
 .control
 .include draw_check.inc
 tran 5p $&tstop 0 5p

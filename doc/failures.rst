@@ -164,3 +164,26 @@ Two-tone runs stopped near compression
 - Fix: none in the bench yet. Gear's method runs these levels, but it moves IIP3 at
   -30 dBm by 0.37 dB against the trapezoidal rule, so the recorded table keeps the
   trapezoidal figures and lists the four levels as failed.
+
+IIP3 moved with the position of the FFT grid
+--------------------------------------------
+
+- Cause: the FFT grid of the two-tone record held one or two points more than
+  ngspice's uniform 5 ps steps, so every sample was interpolated between simulated
+  points. At 34 points a cycle the cubic's error reached the level of the IM3 tones,
+  and IIP3 changed with the start of the record (iip3 bench at tt).
+- Fix: the grid takes the record's length over its median step and ends on the last
+  whole step, so where ngspice steps uniformly the FFT reads the simulated points.
+
+P1dB read the switch-on of each tone
+------------------------------------
+
+- Cause: each level of the single-tone sweep ran 10 ns from the operating point, and
+  the spectrum took both periods of its 200 MHz grid from t = 0. P1dB therefore
+  averaged the switch-on of the tone and the start of a slow shift in bias that the
+  drive sets up, which lasts far longer than the record and stays with self-heating
+  turned off. The -5 dBm run also stopped at ss_hot with "timestep too small" in Q4.
+- Fix: one run steps the tone up by 5 dB from -35 to -10 dBm, holds the three
+  small-signal levels for 10 periods and the others for 20, and reads each level over
+  its last 6 periods. P1dB is still a figure of a short drive, not of a settled one.
+  The single tones of the linearity sweep are still read from t = 0.

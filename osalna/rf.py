@@ -170,12 +170,7 @@ def _cubic_resample(grid, time, signal):
             + h01 * signal[index + 1] + h11 * h * slope[index + 1])
 
 
-def spectrum(t, v, f_res, points=None):
-    """Peak amplitude per bin of the last whole periods of f_res, resampled onto a uniform grid.
-
-    The record is coherent, so no window is applied. points sets the grid size and defaults
-    to the number of simulated time points in that stretch.
-    """
+def _waveform(t, v):
     time = _finite(t, "t").astype(float)
     signal = _finite(v, "v")
     if np.iscomplexobj(signal):
@@ -185,6 +180,45 @@ def spectrum(t, v, f_res, points=None):
         raise ValueError(f"t {time.shape} and v {signal.shape} do not match")
     if time.size < 2 or not (np.diff(time) > 0).all():
         raise ValueError("t must hold at least two strictly increasing points")
+    return time, signal
+
+
+def _record_spectrum(time, signal, start, length, points=None):
+    """Peak amplitude per bin of the record from start to start + length.
+
+    points defaults to the record's length over its median step. Where the simulator
+    stepped uniformly and the record starts on one of its points, the grid then falls
+    on the simulated points themselves and the resampling adds no error.
+    """
+    inside = (time >= start - 1e-9 * length) & (time <= start + length * (1 + 1e-9))
+    if points is None:
+        steps = np.diff(time[inside])
+        if steps.size == 0:
+            raise ValueError("too few points for a spectrum")
+        points = int(round(length / float(np.median(steps))))
+    points = int(points)
+    if points < 4:
+        raise ValueError("too few points for a spectrum")
+
+    # uniform grid without its end point, so the record repeats exactly
+    grid = start + np.arange(points) * (length / points)
+    samples = _cubic_resample(grid, time, signal)
+
+    amplitude = np.abs(np.fft.rfft(samples)) / points
+    amplitude[1:] *= 2.0
+    if points % 2 == 0:
+        amplitude[-1] /= 2.0
+    freq = np.arange(amplitude.size) / length
+    return freq, amplitude
+
+
+def spectrum(t, v, f_res, points=None):
+    """Peak amplitude per bin of the last whole periods of f_res, resampled onto a uniform grid.
+
+    The record is coherent, so no window is applied. points sets the grid size and defaults
+    to the record's length over its median step.
+    """
+    time, signal = _waveform(t, v)
     resolution = _scalar(f_res, "f_res")
     if resolution <= 0:
         raise ValueError("f_res must be positive")
@@ -194,23 +228,15 @@ def spectrum(t, v, f_res, points=None):
     if periods < 1:
         raise ValueError(f"record of {time[-1] - time[0]:g} s is shorter than one period of {resolution:g} Hz")
     length = periods * period
+
+    # A last step shorter than the others is ngspice landing on tstop off its own grid.
+    # Where the record keeps its length without it, it ends on the point before.
+    steps = np.diff(time)
+    if (steps.size > 1 and steps[-1] < (1 - 1e-3) * np.median(steps)
+            and time[-2] - time[0] >= length * (1 - 1e-9)):
+        time, signal = time[:-1], signal[:-1]
     start = max(time[-1] - length, time[0])
-
-    if points is None:
-        points = int(np.count_nonzero(time >= start))
-    points = int(points)
-    points += points % 2
-    if points < 4:
-        raise ValueError("too few points for a spectrum")
-
-    # uniform grid without its end point, so the record repeats exactly
-    grid = start + np.arange(points) * (length / points)
-    samples = _cubic_resample(grid, time, signal)
-
-    amplitude = np.abs(np.fft.rfft(samples)) / points
-    amplitude[1:-1] *= 2.0
-    freq = np.arange(amplitude.size) / length
-    return freq, amplitude
+    return _record_spectrum(time, signal, start, length, points)
 
 
 def tone_amplitude(freq, amp, f):
@@ -287,3 +313,30 @@ def p1db_dbm(pin_dbm, pout_dbm, small_signal_points=3):
     index = int(compressed[0])
     fraction = (1.0 - drop[index - 1]) / (drop[index] - drop[index - 1])
     return float(pin[index - 1] + fraction * (pin[index] - pin[index - 1]))
+
+
+def staircase_tone(t, v, f, dwells, record_periods):
+    """Peak amplitude at f of each level of a tone that steps from one level to the next.
+
+    Level k is held for dwells[k] seconds, the first from t = 0, and is read over its
+    last record_periods periods of f, so the start of every level is left out.
+    """
+    time, signal = _waveform(t, v)
+    tone = _scalar(f, "f")
+    holds = _finite(dwells, "dwells").astype(float).reshape(-1)
+    periods = int(record_periods)
+    if tone <= 0 or periods < 1 or (holds <= 0).any():
+        raise ValueError("f, dwells and record_periods must be positive")
+    length = periods / tone
+    if (holds < length * (1 - 1e-9)).any():
+        raise ValueError(f"a record of {periods} periods is longer than the shortest dwell of {holds.min():g} s")
+    ends = np.cumsum(holds)
+    if time[0] > ends[0] - length or time[-1] < ends[-1] * (1 - 1e-9):
+        raise ValueError(f"the waveform spans {time[0]:g} to {time[-1]:g} s, not {holds.size} levels "
+                         f"to {ends[-1]:g} s")
+
+    amplitudes = []
+    for end in ends:
+        _, amplitude = _record_spectrum(time, signal, end - length, length)
+        amplitudes.append(amplitude[periods])
+    return np.array(amplitudes)

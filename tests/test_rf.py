@@ -226,6 +226,47 @@ def test_iip3_takes_the_worse_side(upper_side):
     assert rf.iip3_from_two_tone(t, vout, F1, F2, pin) == pytest.approx(expected, abs=0.01)
 
 
+def simulator_points(stop, step, seed=2):
+    """ngspice-like time points: a few growing start-up steps, then uniform steps, and a
+    last short step onto stop."""
+    rng = np.random.default_rng(seed)
+    start_up = np.cumsum(step * np.sort(rng.uniform(0.01, 0.9, 6)))
+    uniform = start_up[-1] + step * np.arange(1, int((stop - start_up[-1]) / step) + 1)
+    t = np.concatenate([[0.0], start_up, uniform])
+    return np.append(t[t < stop - 1e-6 * step], stop)
+
+
+def test_uniform_steps_are_not_resampled():
+    # 16 points a cycle of the upper tone, where cubic resampling between the simulated
+    # points would leave spurs near the IM3 level
+    a1, a3 = 5.0, -0.5
+    amplitude_iip3 = math.sqrt(4 / 3 * abs(a1 / a3))
+    x = 0.01
+    amplitude = x * amplitude_iip3
+    t = simulator_points(2.3 / F_RES, 1.0 / (F_RES * 9280))
+    vout = cubic(amplitude * (np.cos(2 * np.pi * F1 * t) + np.cos(2 * np.pi * F2 * t + 1.0)), a1, a3)
+    pin = rf.dbm_from_vpeak(amplitude)
+    exact = rf.dbm_from_vpeak(amplitude_iip3) + 10 * math.log10(1 - 3 * x**2)
+    assert rf.iip3_from_two_tone(t, vout, F1, F2, pin, f_res=F_RES / 2) == pytest.approx(exact, abs=0.002)
+
+
+def test_short_last_step_keeps_whole_periods():
+    t = simulator_points(2 / F_RES, 1 / (F_RES * 1000))
+    freq, amp = rf.spectrum(t, np.cos(2 * np.pi * 20 * F_RES * t), F_RES)
+    assert freq[1] == pytest.approx(F_RES / 2)
+    assert rf.tone_amplitude(freq, amp, 20 * F_RES) == pytest.approx(1.0, rel=1e-3)
+
+
+def test_spectrum_of_an_odd_point_count():
+    t = np.arange(1002) / (F_RES * 1001)
+    v = 0.1 + 0.4 * np.cos(2 * np.pi * 300 * F_RES * t) + 0.2 * np.cos(2 * np.pi * 500 * F_RES * t)
+    freq, amp = rf.spectrum(t, v, F_RES)
+    assert amp.size == 501
+    assert rf.tone_amplitude(freq, amp, 0.0) == pytest.approx(0.1, rel=1e-9)
+    assert rf.tone_amplitude(freq, amp, 300 * F_RES) == pytest.approx(0.4, rel=1e-9)
+    assert rf.tone_amplitude(freq, amp, 500 * F_RES) == pytest.approx(0.2, rel=1e-9)
+
+
 def test_iip3_dbm():
     assert rf.iip3_dbm(-30.0, -14.0, -74.0) == pytest.approx(0.0)
     assert rf.iip3_dbm(-30.0, -74.0, -14.0) == pytest.approx(-60.0)
@@ -298,3 +339,94 @@ def test_p1db_failures():
     pout[3] = np.nan
     with pytest.raises(ValueError):
         rf.p1db_dbm(pin, pout)
+
+
+# STAIRCASE
+
+F0 = 5.8e9
+DWELL = 15 / F0
+
+
+def staircase(amplitudes, dwells=None, settle=0.0, step_fraction=1 / 40, seed=3):
+    """A tone stepped to each amplitude at the end of each dwell, on varying time points.
+
+    settle adds a decaying error at the start of each level, with that time constant.
+    """
+    dwells = np.full(len(amplitudes), DWELL) if dwells is None else np.asarray(dwells)
+    ends = np.cumsum(dwells)
+    step = step_fraction / F0
+    rng = np.random.default_rng(seed)
+    t = np.concatenate([[0.0], np.cumsum(step * rng.uniform(0.5, 1.0, int(ends[-1] / step * 2)))])
+    t = np.append(t[t < ends[-1]], ends[-1])
+    level = np.minimum(np.searchsorted(ends, t, side="right"), len(amplitudes) - 1)
+    envelope = np.asarray(amplitudes)[level]
+    if settle:
+        starts = np.concatenate([[0.0], ends[:-1]])
+        envelope = envelope * (1 - 0.5 * np.exp(-(t - starts[level]) / settle))
+    return t, envelope * np.sin(2 * np.pi * F0 * t + 0.3)
+
+
+def test_staircase_reads_every_level():
+    amplitudes = [0.01, 0.02, 0.04, 0.03]
+    dwells = np.full(4, DWELL)
+    t, v = staircase(amplitudes)
+    assert rf.staircase_tone(t, v, F0, dwells, 6) == pytest.approx(amplitudes, rel=1e-4)
+    t, v = staircase(amplitudes[::-1])
+    assert rf.staircase_tone(t, v, F0, dwells, 6) == pytest.approx(amplitudes[::-1], rel=1e-4)
+
+
+def test_staircase_with_unequal_dwells():
+    amplitudes = [0.01, 0.02, 0.04]
+    for periods in ([8, 20, 12], [20, 8, 12]):
+        dwells = np.array(periods) / F0
+        t, v = staircase(amplitudes, dwells)
+        assert rf.staircase_tone(t, v, F0, dwells, 6) == pytest.approx(amplitudes, rel=1e-4)
+        # the same record read with the dwells in the other order lands across the steps
+        assert rf.staircase_tone(t, v, F0, dwells[::-1], 6) != pytest.approx(amplitudes, rel=1e-2)
+
+
+def test_staircase_leaves_out_the_start_of_each_level():
+    amplitudes = [0.01, 0.1, 0.3]
+    t, v = staircase(amplitudes, settle=0.8 / F0)
+    # 9 periods after a time constant of 0.8 period: e^-11 of the error is left
+    dwells = np.full(3, DWELL)
+    assert rf.staircase_tone(t, v, F0, dwells, 6) == pytest.approx(amplitudes, rel=1e-3)
+    whole = rf.staircase_tone(t, v, F0, dwells, 15)
+    assert (whole < 0.99 * np.array(amplitudes)).all()
+
+
+def test_staircase_p1db():
+    # a cubic's fundamental at each level, read back through the staircase
+    a1, a3 = 5.0, -0.5
+    inputs = np.geomspace(0.02, 2.0, 12)
+    t, v = staircase(a1 * inputs + 0.75 * a3 * inputs**3)
+    pout = rf.dbm_from_vpeak(rf.staircase_tone(t, v, F0, np.full(inputs.size, DWELL), 6))
+    direct = rf.dbm_from_vpeak(a1 * inputs + 0.75 * a3 * inputs**3)
+    pin = rf.dbm_from_vpeak(inputs)
+    assert rf.p1db_dbm(pin, pout) == pytest.approx(rf.p1db_dbm(pin, direct), abs=0.005)
+
+
+def test_staircase_failures():
+    t, v = staircase([0.01, 0.02, 0.04])
+    dwells = np.full(3, DWELL)
+    with pytest.raises(ValueError):
+        rf.staircase_tone(t, v, F0, np.full(4, DWELL), 6)  # one level more than simulated
+    with pytest.raises(ValueError):
+        rf.staircase_tone(t, v, F0, dwells, 16)  # record longer than the dwell
+    with pytest.raises(ValueError):
+        rf.staircase_tone(t, v, F0, [DWELL, 5 / F0, DWELL], 6)  # one dwell shorter than the record
+    with pytest.raises(ValueError):
+        rf.staircase_tone(t[t > DWELL / 2], v[t > DWELL / 2], F0, dwells, 12)
+    bad = v.copy()
+    bad[100] = np.nan
+    with pytest.raises(ValueError):
+        rf.staircase_tone(t, bad, F0, dwells, 6)
+    with pytest.raises(ValueError):
+        rf.staircase_tone(t, v[:-1], F0, dwells, 6)
+    with pytest.raises(ValueError):
+        rf.staircase_tone([], [], F0, dwells, 6)
+    with pytest.raises(ValueError):
+        rf.staircase_tone(t, v, F0, [], 6)
+    for bad_argument in ((0.0, dwells, 6), (F0, -dwells, 6), (F0, dwells, 0), (F0, [DWELL, np.nan, DWELL], 6)):
+        with pytest.raises(ValueError):
+            rf.staircase_tone(t, v, *bad_argument)

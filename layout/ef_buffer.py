@@ -51,7 +51,7 @@ RFOUT_LINE = (1.0, 5.0)
 
 # CONNECTIONS AND PINS
 XCN_X = 12.0
-XCN_Y = 180.4
+XCN_Y = 181.4
 VBN_STUB = (200.0, 206.0)
 FEED_X = 205.0
 FEED_Y = 154.0
@@ -122,15 +122,19 @@ def follower_and_sink(d, cell):
 
     # VDD AND VSSO
     # Q4's collectors rise to a TopMetal1 strip that runs into xcv's top plate. The
-    # sink's emitters rise at every device to a Metal5 plane that joins xcv's bottom
-    # plate, so the follower's collector loop closes over the array.
+    # sink's emitters rise at every device on Metal5 fingers to a band above the array
+    # that joins xcv's bottom plate, so the follower's collector loop closes over the
+    # array. The fingers leave the emitter straps uncovered: a whole plane over them
+    # put 62 fF on the emitter and cost 2 dB of IIP3.
+    band = (LEFT, ys[-1] + 4.2, BANK_X + 0.5, ys[-1] + 5.9)
     for x in xs:
         d.via(cell, x + STACK[0], q4 + COLLECTOR_BUS[0], x + STACK[1], q4 + COLLECTOR_BUS[1], "m3", "tm1")
         for y in q5:
             d.via(cell, x + STACK[0], y + EMITTER_BUS[0], x + STACK[1], y + EMITTER_BUS[1], "m3", "m5")
+        d.box(cell, "m5", x + STACK[0], q5[0] + EMITTER_BUS[0], x + STACK[1], band[3])
     d.box(cell, "tm1", bus_left, q4 + COLLECTOR_BUS[0], BANK_X + 3.0, q4 + COLLECTOR_BUS[1])
-    plane = (LEFT, q4 + 5.0, BANK_X + 0.5, ys[-1] + 5.2)
-    d.box(cell, "m5", *plane)
+    d.box(cell, "m5", *band)
+    plane = band
 
     # SUBSTRATE TIES
     strips = [ys[0] - 4.35 + PITCH_Y * k for k in range(ROWS + 1)]
@@ -157,11 +161,11 @@ def follower_and_sink(d, cell):
 
 
 def sink_decoupling(d, cell, array):
-    """xcn over the array: top plate down onto the sink's vsso plane, bottom plate to vbn."""
+    """xcn over the array: top plate down onto the sink's vsso band, bottom plate to vbn."""
     plane = array["plane"]
     d.place(cell, d.pcell("cmim", w="40u", l="40u"), XCN_X, XCN_Y)
-    d.via(cell, XCN_X + 0.4, plane[3] - 3.4, XCN_X + 39.6, plane[3] - 0.2, "m5", "tm1")
-    d.box(cell, "tm1", XCN_X + 0.4, plane[3] - 3.4, XCN_X + 39.6, XCN_Y + 1.0)
+    d.via(cell, XCN_X + 0.4, plane[1], XCN_X + 39.6, plane[3], "m5", "tm1")
+    d.box(cell, "tm1", XCN_X + 0.4, plane[1], XCN_X + 39.6, XCN_Y + 1.0)
     d.box(cell, "tm1", XCN_X + 0.4, XCN_Y + 39.0, XCN_X + 39.6, HEIGHT)    # up to the vsso pin
     d.box(cell, "m5", BAR[0], VBN_STUB[0], XCN_X, VBN_STUB[1])
     d.via(cell, BAR[0], VBN_STUB[0], BAR[1], VBN_STUB[1], "m4", "m5")
@@ -184,7 +188,7 @@ def load(d, cell):
     # and down to the vddl pin.
     d.box(cell, "m5", left - 0.6, bottom - 0.6, right + 6.0, CT_TOP + 0.6)
     d.box(cell, "m5", BAR[0], bottom - 6.4, left + 8.0, bottom)
-    strap = (right + 1.3, bottom + 2.0, right + 5.9, CT_TOP - 2.0)
+    strap = (right + 1.7, bottom + 2.0, right + 5.9, CT_TOP - 2.0)
     d.via(cell, *strap, "m5", "tm1")
     d.box(cell, "tm1", strap[0], strap[1], BANK_X + 3.0, strap[3])
 

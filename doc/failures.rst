@@ -187,3 +187,82 @@ P1dB read the switch-on of each tone
   small-signal levels for 10 periods and the others for 20, and reads each level over
   its last 6 periods. P1dB is still a figure of a short drive, not of a settled one.
   The single tones of the linearity sweep are still read from t = 0.
+
+Reverse isolation of -40 dB with a 7 ohm load feed
+--------------------------------------------------
+
+- Cause: with the load's supply node (vddl) fed from vdd through 7.3 ohm and decoupled
+  to vsse, S12 at 5.8 GHz read -39.7 dB at tt, against -56 dB before the split (rf
+  bench, ``signoff sim signoff/osalna.toml rf --corner tt`` on the tree that became
+  93f8f4f, before the feed was raised, with the buffer still a schematic). The output current returns through the bond of
+  vsso, vdd follows vsso's bounce through the follower's decoupling, and the feed and
+  the load's decoupling pass part of it into vsse, which is Q1's emitter reference.
+  More follower decoupling made it worse, which fits that path.
+- Fix: the feed is 20 ohm of rsil. S12 is -44.9 dB at tt in the same bench, and the
+  feed's 72 mV at 3.6 mA leaves Q1 a VCE of 0.40 V at ss_cold.
+
+Model S21 0.44 dB low without the buffer's extraction
+-----------------------------------------------------
+
+- Cause: once the buffer was drawn, the model network still built the buffer from its
+  schematic, which holds none of the 35 fF on c2 or the 140 fF on the follower's
+  emitter net. The model read S21 0.44 dB below the transistors at tt (model bench on
+  a45c90c with the buffer's layout key).
+- Fix: the model network takes the capacitors of the extracted buffer that touch c2,
+  the emitter net or the output, as it already did for the core. The difference fell
+  to 0.07 dB at tt.
+
+Buffer deck's sink 24% low with a plain diode replica
+------------------------------------------------------
+
+- Cause: a first version of the buffer's own deck biased vbn from a diode-connected
+  replica through RB alone, so the sink's base current dropped on RB with nothing to
+  match it, and the sink ran at 0.76 of four times the replica (buffer bench on 526e27f
+  before the fix). An earlier version had matched the drops with an ideal follower,
+  which stands in for the helper and is not allowed in a bench of the IP.
+- Fix: the replica's collector feeds its own base through 4 RB and the sink's through
+  RB, as the helper node does in the macro. The sink runs at 0.97 to 1.00 of the
+  replica ratio over the three corners.
+
+IIP3 2 dB lower with the drawn buffer's emitter wiring
+------------------------------------------------------
+
+- Cause: the first drawn buffer put 140 fF on the follower's emitter net, 62 fF of it
+  from the emitter straps under the sink's vsso plane. IIP3 at tt read -10.03 dBm on
+  the extraction against -8.06 dBm with the emitter net's wiring capacitance left out
+  of the same netlist (iip3 bench at tt, on 2438e7e). Each part of it costs about
+  0.3 to 0.6 dB, so the loss follows the total and not one neighbour.
+- Fix: the vsso plane over the array is now a set of fingers over the sink's emitter
+  stacks with a band above the array, clear of the straps. The emitter net to vsso
+  fell to 44 fF and IIP3 rose to -9.77 dBm (the same bench on the tree that became
+  the next commit). The rest stays, because the straps, the
+  sink's collector buses and the line to xrout are needed where they are.
+
+S21 shift at five times the base current
+----------------------------------------
+
+- Cause: with the load at resonance on 5.8 GHz, S21 at ss_hot falls 0.68 dB when every
+  npn13G2's ideal base current is multiplied by five, against the 0.5 dB of the
+  project row (0.48 dB on the old load, which was inductive at 5.8 GHz). Splitting the
+  change device group by group at ss_hot gave about 0.26 dB from the follower's input,
+  whose real part rises as 1/beta over the emitter load and lands on the tank at full
+  weight, 0.15 dB from Q2 (mostly its alpha), 0.25 dB from Q1's r_pi across the input
+  capacitance, and 0.1 dB from the reference, whose pair's base currents are not
+  helped. The bias holds Q1's current within 0.7%.
+- Attempts, each with ``signoff sim signoff/osalna.toml tid --corner ss_hot,ss_cold,tt``
+  on the extracted core and buffer:
+
+  1. The circuit as it stands (526e27f): 0.676 dB at ss_hot, Q1's current 0.72% at
+     most.
+  2. RB shortened from 9.45 to 9.0 um, so that Q1's base drops less than the replica's
+     as the base current rises and Q1's current rises with it: 0.631 dB, with Q1's
+     current up 2.48% at ss_cold against the 3% of tid_current.
+  3. Attempt 2 with the load scaled for 14.4 dB of S21 at tt (Lc 0.5 nH, RL and xct
+     retuned): 0.602 dB.
+
+- An ideal follower for the reference pair's bases, tried on a copy of the extracted
+  netlist, moved the figure by only 0.05 dB. A lower gain helps little because only
+  the follower's part scales with the load. Holding S21 through Q1's current would
+  need about +2% at ss_hot while ss_cold already reads +2.5%, so the row is not met.
+  The circuit keeps RB at 9.45 um and the 16 dB load, and tid_s21 stands in
+  signoff/pending with its best figure, 0.60 dB.

@@ -30,7 +30,7 @@ from ``make crossings`` (the corners are in benches/crossings.toml), nominal sam
      - 85 C
      - ptat_ref, trim_dac, bias_dist, lna_stage and ef_buffer
      - startup, iref, helper, rf
-     - startup, iref, helper_stability, s21, nf, s11, stability
+     - startup, iref, helper_stability, s21, nf, s11, stability, rejection
    * - fast passives against slow hbt (tt_passives_fast)
      - tt, bcs, wcs
      - 1.5 V
@@ -52,44 +52,92 @@ for the bias distribution, and rf for the cascode pair and the buffer.
 Results
 -------
 
-From ``make crossings`` on commit cb67862, with the core drawn and extracted (the buffer
-outside the core is schematic). No block stopped working and no row was missed, so no
-case was added as a row of signoff/osalna.toml.
+From ``make crossings`` on commit 2d0b85b, with the core and the buffer drawn and
+extracted (Cin and the coils are schematics). No block stopped working and no row was
+missed, so no case was added as a row of signoff/osalna.toml. The two passive crossings
+put cap_cmim at bcs and wcs against the other corners, which moves the load's resonance:
+S21 there is the figure that the review asked for at cap_cmim's corners.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 13 13 13 13 13 13
+   :widths: 20 10 10 11 10 11 14 14
 
    * - crossing
      - S21 (dB)
      - NF (dB)
      - worst S11 (dB)
      - least K
+     - rejection (dB)
      - reference error after trim
      - settling, phase margin
    * - ff_hot_low
-     - 14.63
-     - 2.50
-     - -13.5
-     - 1.54
-     - 1.41% (untrimmed +16.0%)
-     - 3.42 us, 71.8 deg
-   * - tt_passives_fast
      - 14.47
-     - 2.64
-     - -15.8
-     - 1.62
-     - 2.19% (untrimmed +15.4%)
-     - 2.77 us, 75.9 deg
+     - 2.47
+     - -19.6
+     - 4.90
+     - 17.99
+     - 1.41% (untrimmed +15.95%)
+     - 3.42 us, 72.2 deg
+   * - tt_passives_fast
+     - 14.13
+     - 2.61
+     - -24.9
+     - 5.00
+     - 18.18
+     - 2.19% (untrimmed +15.36%)
+     - 2.77 us, 76.4 deg
    * - tt_passives_slow
-     - 15.00
-     - 2.46
-     - -16.8
-     - 1.60
-     - 1.71% (untrimmed -5.0%)
-     - 2.57 us, 71.3 deg
+     - 15.72
+     - 2.36
+     - -20.3
+     - 4.79
+     - 18.22
+     - 1.71% (untrimmed -5.03%)
+     - 2.53 us, 71.6 deg
 
-The same command at ss_cold repeated the sign-off run's nominal figures (S21 14.80 dB,
-NF 2.54 dB, K 1.62, reference error 1.65%, settling 1.56 us, phase margin 73.8 deg).
-An earlier run of the same benches on the schematic of commit f23a45d, before the core
-was drawn and before the buffer's series output resistor, also held every row.
+The same command at ss_cold repeated the sign-off run's nominal figures (S21 14.88 dB,
+NF 2.46 dB, K 4.76, rejection 18.06 dB, reference error 1.65%, settling 1.56 us, phase
+margin 74.1 deg). Earlier runs of the same benches, on the schematic of f23a45d and on
+the extracted core of cb67862 with the old load, also held every row.
+
+Package paths alone
+-------------------
+
+The same command then runs the bench package_sweep at tt, which moves one package path at
+a time to 0.5, 0.71, 1.41 and 2 times its estimate with the others at theirs (the vdd
+path's inductance and resistance together). The 16 corners where all four paths move at
+once are the project row k_package of the sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 22 22 22
+
+   * - path
+     - 0.5 x: K, S21 (dB)
+     - 0.71 x: K, S21 (dB)
+     - 1.41 x: K, S21 (dB)
+     - 2 x: K, S21 (dB)
+   * - vdd
+     - 4.99, 16.07
+     - 4.94, 16.07
+     - 4.90, 16.07
+     - 4.89, 16.07
+   * - vss
+     - 3.59, 15.96
+     - 4.00, 16.00
+     - 6.37, 16.19
+     - 4.48, 16.39
+   * - vsse
+     - 7.97, 16.09
+     - 6.52, 16.10
+     - 3.70, 15.95
+     - 3.27, 15.65
+   * - vsso
+     - 7.04, 15.99
+     - 5.59, 16.03
+     - 5.05, 16.10
+     - 4.87, 16.10
+
+At the estimates K is 4.92 and S21 16.07 dB. Before the grounds were reworked, vss
+doubled alone took K from 1.59 to 0.82 at tt (the same sweep on the circuits of
+0c81c4e); it now stays above 3.2 for every path alone.

@@ -70,7 +70,7 @@ def plot_nf(runs, output):
     axis.set_ylabel("NF (dB), 290 K source")
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=7)
-    finish(figure, f"NF after trim, extracted core, run {runs}", output)
+    finish(figure, f"NF after trim, core and buffer extracted, run {runs}", output)
 
 
 # REFERENCE OVER TEMPERATURE
@@ -88,7 +88,7 @@ def plot_iref(runs, output):
         axis.grid(True, linewidth=0.3)
     axes[0].set_ylabel("iref against I0 x T/300.15 K (%)")
     axes[0].legend(fontsize=6)
-    finish(figure, f"iref after trim, extracted core, run {runs}", output)
+    finish(figure, f"iref after trim, core and buffer extracted, run {runs}", output)
 
 
 # TRIM TRANSFER
@@ -103,7 +103,7 @@ def plot_transfer(runs, output):
     axis.set_xlim(0, trim.CODES - 1)
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=7)
-    finish(figure, f"trim transfer at 27 C and 1.5 V, extracted core, run {runs}", output)
+    finish(figure, f"trim transfer at 27 C and 1.5 V, core and buffer extracted, run {runs}", output)
 
 
 # UNTRIMMED SPREAD
@@ -140,7 +140,7 @@ def plot_untrimmed(signoff_run, output):
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=7)
     total = sum(len(v) for v in values)
-    finish(figure, f"untrimmed, {total} samples, extracted core, run {signoff_run}", output)
+    finish(figure, f"untrimmed, {total} samples, core and buffer extracted, run {signoff_run}", output)
 
 
 def main(argv):

@@ -340,3 +340,129 @@ model``) at the five corners on eba8cf8, unless it says otherwise.
      - None in this circuit. The specification asks for five times, and the margin to
        the collapse is recorded.
      - Base-current sweep, doc/sweeps.rst.
+
+Review of the drawn core and of the plan beyond the specification
+-----------------------------------------------------------------
+
+The signed-off macro of commit 0c81c4e was read again with the package estimates changed
+one at a time (H1 to H6), and the plan for the work beyond the specification was read
+against it (J1 to J3). Each decoupling was then returned by analysis of the loop it
+closes, before any run:
+
+- Q2's base (xcc) closes the cascode's base loop, whose current comes back through Q1's
+  emitter and Le to vsse. On vss the bounce between vss and vsse sat in Q2's base path.
+  xcc now returns on the load's supply node vddl, which is decoupled to vsse on chip.
+- The sink's base (xcn) and its emitters close one loop. xcn moved from the core to the
+  buffer and returns on vsso with the emitters.
+- The load (Lc, RL, xct and the vcas resistor) hangs from vddl, which is fed from vdd
+  through 20 ohm and decoupled by 30 pF to vsse, so Q1's collector current closes its
+  loop on chip. Q4's collector stays on vdd, decoupled by 15 pF to vsso, where the
+  output current returns. The feed resistor also damps the package coil against the
+  decoupling.
+- The pad ring's ESD pairs stay on vdd and vss. The diodes' anode is the substrate, so
+  vss is their only return. In the exploration runs that chose these returns (the
+  package box at tt on the extracted core of 0c81c4e, with a draft of the new buffer
+  and load as schematics), moving the output pair to vsso took the least K from 2.80
+  to 2.71, and the input pair on vsse took it to 3.06, so neither was worth a change.
+
+Unless a row says otherwise, the outcome is from ``signoff run signoff/osalna.toml`` on
+commit 3cff3f2, with the core and the buffer drawn and extracted (capacitance only) and
+Cin and the coils as schematics, and from ``signoff run`` of signoff/core.toml and
+signoff/buffer.toml on 2d0b85b.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 28 22 18 20
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+     - outcome
+   * - H1
+     - high
+     - Stability rested on the ground estimates. With vss at 0.15 nH the least K fell
+       to 1.16 at tt, at 0.2 nH to 0.82, and with every path doubled to 0.67 to 0.80.
+     - Each decoupling returns on the ground of its loop (above); the load's supply is
+       split from Q4's.
+     - Project row k_package: least K from 0.5 to 20 GHz over the 16 corners of the
+       half-to-twice box, at every corner; make crossings sweeps each path alone.
+     - Met. k_package 1.649 (ff_cold, every path doubled, 8.65 GHz), 2.04 to 2.34 at
+       the other corners. Each path alone is in doc/crossings.rst.
+   * - H2
+     - high
+     - S21 peaked near 8.5 GHz and the least NF lay near 4 GHz; 2.44 GHz got 10.7 dB,
+       4.1 dB below the band.
+     - Lc 0.56 nH with a 1.2 pF MIM (xct) from c2 to vddl resonates at 5.8 GHz with
+       c2's extracted capacitance, and RL of 230 ohm gives a load Q near 6. Lb 1.2 nH
+       with a 4.5 pF Cin centres the noise match.
+     - Project row rejection at every corner; the NF curve's least value printed with
+       its frequency (make curves).
+     - Met. Rejection 17.91 dB (ff_cold) to 19.30 dB (tt); S21 at 2.44 GHz is -3.6 dB
+       at tt, 19.7 dB below the band. The S21 peak sits at 5.85 GHz at tt, 5.6 GHz at
+       the slow and 6.15 GHz at the fast corners (50 MHz grid). NF at tt 2.43 dB; the
+       least NF and its frequency are in doc/curves.rst.
+   * - H3
+     - medium
+     - The 1 nH supply and the 30 pF decoupling resonated near 0.9 GHz, damped by
+       0.6 ohm against 5.8 ohm, a 7 dB peak in S21 at 0.8 GHz.
+     - 20 ohm of feed in series with the 30 pF of vddl's decoupling, beside an undamped
+       15 pF for Q4's collector. The feed is within a factor of two of the best
+       damping for this split, and a lower one took S12 to -40 dB (doc/failures.rst).
+     - The rejection row, which spans 0.5 to 2.5 GHz.
+     - Met. S21 from 0.5 to 2.5 GHz peaks at its top end; the supply resonance is
+       below it at every corner (doc/s_parameters.png).
+   * - H4
+     - medium
+     - The sink's conductance was -5.8 mS at 5.8 GHz because its base decoupling
+       returned on vss while its emitters returned on vsso.
+     - xcn returns on vsso with the emitters, in the drawn buffer. No emitter
+       degeneration was needed.
+     - k_package; the model row.
+     - Met. The model's error fell from 0.39 to 0.07 dB at tt, 0.30 dB at worst
+       (ss_hot). The sink stays a model instance.
+   * - H5
+     - low
+     - make typical took 437 s, almost all of it the two-tone bench.
+     - The two-tone record starts 2 ns after the operating point instead of 10 ns, its
+       FFT grid lies on the simulator's points, and P1dB comes from one stepped run
+       instead of seven (doc/failures.rst).
+     - The wall time that make typical prints; the long and the short IIP3 side by
+       side.
+     - The bench took 146 to 190 s instead of 434 s on the circuits of 0c81c4e, with
+       IIP3 within 0.1 dB and P1dB within 0.04 dB of the long run at tt, ss_hot and
+       ff_cold (doc/sweeps.rst). make typical is set by it and now runs nine benches.
+   * - H6
+     - low
+     - tid_s21 was 0.48 dB at ss_hot, and at ss_hot the helper's pull-up ran out above
+       six times the base current.
+     - The pull-up's reference resistor is 27 kohm instead of 38 kohm, about 40% more
+       current (0.15 mW), and the vcas resistor is 500 ohm instead of 2 kohm.
+     - make sweeps, base current to ten times at ss_hot; tid at every corner.
+     - The bias now holds to seven times (doc/sweeps.rst). tid_current 0.74% at worst.
+       tid_s21 is not met: 0.670 dB at ss_hot, because the load at resonance adds the
+       follower's input loading; three attempts are recorded in doc/failures.rst and
+       the row stands in signoff/pending.
+   * - J1
+     - medium
+     - A load Q near 3 left 11 to 13 dB of rejection, since the input gives about 4 dB
+       more gain below the band.
+     - Load Q near 6, set from the rejection row; no input high-pass.
+     - rejection at every corner; S21 at cap_cmim's corners in make crossings.
+     - Met, 17.91 dB at worst. S21 at the crossings with cap_cmim at bcs and wcs is in
+       doc/crossings.rst.
+   * - J2
+     - medium
+     - One vdd served both Q1's load loop (on vsse) and Q4's collector loop (on vsso).
+     - vddl for the load, fed through 20 ohm and decoupled to vsse in the buffer; vdd for
+       Q4, decoupled to vsso. No new pin.
+     - k_package.
+     - Met. S12 at 5.8 GHz -43.5 to -46.4 dB over the corners.
+   * - J3
+     - high
+     - Scaling every path together hides the bounce between two grounds.
+     - k_package takes the 16 corners of the box, each path at half or twice on its own.
+     - k_package at every corner.
+     - Met. The least case is every path doubled at the fast corners and vdd and vss
+       halved with vsse and vsso doubled at the others.

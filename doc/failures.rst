@@ -241,9 +241,10 @@ IIP3 2 dB lower with the drawn buffer's emitter wiring
 S21 shift at five times the base current
 ----------------------------------------
 
-- Cause: with the load at resonance on 5.8 GHz, S21 at ss_hot falls 0.68 dB when every
+- Cause: with the load at resonance on 5.8 GHz, S21 at ss_hot falls 0.67 dB when every
   npn13G2's ideal base current is multiplied by five, against the 0.5 dB of the
-  project row (0.48 dB on the old load, which was inductive at 5.8 GHz). Splitting the
+  project row (0.670 dB in the sign-off run on 3cff3f2; 0.48 dB on the old load, which
+  was inductive at 5.8 GHz). Splitting the
   change device group by group at ss_hot gave about 0.26 dB from the follower's input,
   whose real part rises as 1/beta over the emitter load and lands on the tank at full
   weight, 0.15 dB from Q2 (mostly its alpha), 0.25 dB from Q1's r_pi across the input

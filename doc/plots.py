@@ -36,7 +36,7 @@ def main(argv):
     gain.axhline(11, color="k", linewidth=0.8, linestyle="--")
     match.axhline(-8, color="k", linewidth=0.8, linestyle="--")
     match.legend(fontsize=7)
-    figure.suptitle("osalna S-parameters after trim, extracted core, package paths in place", fontsize=9)
+    figure.suptitle("osalna S-parameters after trim, core and buffer extracted, package paths in place", fontsize=9)
     figure.tight_layout()
     figure.savefig(output)
 

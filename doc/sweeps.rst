@@ -41,7 +41,11 @@ on PATH, as in CI, because benches/run.py imports scikit-rf.
      - 130 s
      - complete
 
-The plots are made by ``make sweeps-plot`` (doc/sweeps_plot.py) from the logs of these runs.
+The base-current sweep was run again on 2d0b85b, after the load was re-centred and the
+helper's pull-up given more current, and that run is in its own section below. The
+linearity sweep was not repeated, so its figures are those of the old load on 1b149f5;
+the CI bench's IIP3 and P1dB on the present circuits are in the datasheet. The plots are
+made by ``make sweeps-plot`` (doc/sweeps_plot.py) from the logs of these runs.
 
 Linearity at tt
 ---------------
@@ -105,8 +109,89 @@ were repeated outside the bench with Gear integration, and both ran through. Gea
 -30 dBm from -3.93 to -3.56 dBm and at -15 dBm from -2.48 to -2.00 dBm, so those repeats
 are not in the table.
 
-Base current at the five corners
---------------------------------
+Base current after the load was re-centred
+------------------------------------------
+
+The base-current sweep was run again on commit 2d0b85b, with the load at resonance on
+5.8 GHz, the helper's pull-up reference at 27 kohm instead of 38 kohm and the core and
+the buffer both drawn and extracted:
+``signoff sim benches/sweeps.toml base_current --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
+--samples 0 -j 5 --out build/sweeps_base_current`` (99 s). At factor 1 Q1 ran 3.326,
+2.569, 3.966, 2.598 and 4.006 mA and S21 was 16.07, 14.88, 14.25, 15.10 and 14.60 dB at
+tt, ss_cold, ss_hot, ff_cold and ff_hot, with the trim codes and betas of the older run.
+
+Q1's current shift (%):
+
+======  ======  =======  ======  =======  ======
+factor  tt      ss_cold  ss_hot  ff_cold  ff_hot
+======  ======  =======  ======  =======  ======
+1       0.00    0.00     0.00    0.00     0.00
+2       0.30    0.43     0.18    0.12     0.15
+3       0.42    0.65     0.01    0.22     0.20
+4       0.43    0.74     -0.31   0.29     0.20
+5       0.38    0.74     -0.72   0.35     0.16
+6       0.28    0.68     -1.17   0.39     0.09
+7       0.15    0.58     -1.66   0.42     0.00
+8       0.00    0.46     -3.51   0.43     -0.10
+9       -0.17   0.31     -13.45  0.44     -0.22
+10      -0.36   0.14     -21.53  0.44     -0.35
+======  ======  =======  ======  =======  ======
+
+S21 shift at 5.8 GHz (dB):
+
+======  ======  =======  ======  =======  ======
+factor  tt      ss_cold  ss_hot  ff_cold  ff_hot
+======  ======  =======  ======  =======  ======
+1       0.00    0.00     0.00    0.00     0.00
+2       -0.06   -0.04    -0.16   -0.01    -0.04
+3       -0.12   -0.10    -0.33   -0.03    -0.09
+4       -0.19   -0.15    -0.50   -0.04    -0.13
+5       -0.25   -0.21    -0.67   -0.06    -0.18
+6       -0.32   -0.26    -0.84   -0.07    -0.22
+7       -0.39   -0.32    -1.01   -0.09    -0.27
+8       -0.46   -0.38    -1.24   -0.10    -0.32
+9       -0.53   -0.44    -1.84   -0.12    -0.36
+10      -0.59   -0.50    -2.39   -0.13    -0.41
+======  ======  =======  ======  =======  ======
+
+.. image:: base_current.png
+
+The plot is of this run (``make sweeps-plot`` draws both plots; base_current.png was
+drawn alone from this run's logs with doc/sweeps_plot.py's plot_base_current, because
+the linearity run was not repeated).
+
+With the larger pull-up current the bias at ss_hot now holds to factor 8, where Q1 is
+3.5% low, against factor 6 before, and fails from factor 9 (13% low). At the other
+corners Q1 stays within 0.74% to factor 10. S21 falls faster than on the old load,
+0.67 dB at factor 5 at ss_hot against the 0.5 dB of the project row, because the load
+now resonates at 5.8 GHz and takes the follower's input loading at full weight. That
+shift is not met and its attempts are in doc/failures.rst.
+
+Short two-tone run
+------------------
+
+The iip3 bench of CI was shortened so that ``make typical`` finishes sooner: the two-tone
+record now runs from 2 to 22 ns instead of 10 to 30 ns, its FFT grid lies on ngspice's own
+5 ps steps, and P1dB comes from one run that steps a single tone from -35 to -10 dBm
+instead of seven runs of 10 ns (doc/failures.rst). Both versions were run on the
+circuits of 0c81c4e, the long one on 0c81c4e itself and the short one on 31d2df8, whose
+circuits are the same (``signoff sim signoff/osalna.toml iip3 --corner tt,ss_hot,ff_cold
+--samples 0``):
+
+=======  ================  =================  ================  =================
+corner   IIP3 long (dBm)   IIP3 short (dBm)   P1dB long (dBm)   P1dB short (dBm)
+=======  ================  =================  ================  =================
+tt       -3.93             -3.884             -15.63            -15.63
+ss_hot   -1.895            -1.902             -13.665           -13.63
+ff_cold  -6.94             -6.846             -18.27            -18.30
+=======  ================  =================  ================  =================
+
+The long run's P1dB at ss_hot comes from its own -35 to -10 dBm decks run again, since
+its -5 dBm run stopped with "timestep too small". The bench's own time fell from 434 s
+to 146 to 190 s at tt. ``make typical`` is set by it and was not timed here as a whole.
+
+Base current on 1b149f5
+-----------------------
 
 The kit's vbic_ibei scales the ideal base current of every npn13G2. The hbt corners set
 it to 1 (tt), 1.33 (wcs, the slow corners) and 0.67 (bcs, the fast corners), and each
@@ -161,8 +246,6 @@ factor  tt      ss_cold  ss_hot  ff_cold  ff_hot
 9       -0.36   -0.31    -2.60   -0.10    -0.31
 10      -0.41   -0.35    -3.23   -0.11    -0.35
 ======  ======  =======  ======  =======  ======
-
-.. image:: base_current.png
 
 At tt, ss_cold, ff_cold and ff_hot the bias holds up to factor 10, with Q1's current
 within 0.64% and S21 within 0.41 dB.

@@ -81,7 +81,7 @@ def plot_base_current(folder, output):
         axis.set_xlabel("base-current factor")
         axis.grid(True, linewidth=0.3)
     gain.legend(fontsize=7)
-    figure.suptitle("osalna base-current tolerance after trim, extracted core", fontsize=9)
+    figure.suptitle("osalna base-current tolerance after trim, core and buffer extracted", fontsize=9)
     figure.tight_layout()
     figure.savefig(output)
 

@@ -140,6 +140,23 @@ class Drawing:
         """Cont between Activ or GatPoly and Metal1, filling the box; the caller draws both."""
         self._array(cell, "cont", x0, y0, x1, y1, 0.16, 0.18)
 
+    def substrate_ties(self, cell, left, right, first, pitch, count):
+        """ptap1 strips under and between the rows of an npn13G2 array, joined by side columns.
+
+        The strips leave 0.25 um of Activ gap to the side columns, and an own pSD box
+        bridges it because a pSD gap under 0.31 um is illegal. Returns the strips' heights.
+        """
+        strips = [first + pitch * k for k in range(count)]
+        for y in strips:
+            self.place(cell, self.pcell("ptap1", w=f"{right - left - 0.46:.3f}u", l="1u"), left + 0.23, y)
+            self.box(cell, "psd", left - 0.03, y - 0.03, right + 0.03, y + 1.03)
+            self.box(cell, "m1", left - 0.94, y + 0.03, left + 0.6, y + 0.97)
+            self.box(cell, "m1", right - 0.6, y + 0.03, right + 0.94, y + 0.97)
+        side = self.pcell("ptap1", w="1u", l=f"{strips[-1] + 1.0 - strips[0]:.3f}u")
+        self.place(cell, side, left - 1.02, strips[0])
+        self.place(cell, side, right + 0.02, strips[0])
+        return strips
+
     def write_group(self, draw, name):
         """One device group on its own, its pins labelled, as build/NAME/NAME.gds for its own DRC and LVS.
 

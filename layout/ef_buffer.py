@@ -137,15 +137,7 @@ def follower_and_sink(d, cell):
     plane = band
 
     # SUBSTRATE TIES
-    strips = [ys[0] - 4.35 + PITCH_Y * k for k in range(ROWS + 1)]
-    for y in strips:
-        d.place(cell, d.pcell("ptap1", w=f"{right - LEFT - 0.46:.3f}u", l="1u"), LEFT + 0.23, y)
-        d.box(cell, "psd", LEFT - 0.03, y - 0.03, right + 0.03, y + 1.03)
-        d.box(cell, "m1", LEFT - 0.94, y + 0.03, LEFT + 0.6, y + 0.97)
-        d.box(cell, "m1", right - 0.6, y + 0.03, right + 0.94, y + 0.97)
-    side = d.pcell("ptap1", w="1u", l=f"{strips[-1] + 1.0 - strips[0]:.3f}u")
-    d.place(cell, side, LEFT - 1.02, strips[0])
-    d.place(cell, side, right + 0.02, strips[0])
+    strips = d.substrate_ties(cell, LEFT, right, ys[0] - 4.35, PITCH_Y, ROWS + 1)
     vss = (BAR[0], strips[1] + 0.03, BAR[1], strips[1] + 0.97)
     d.box(cell, "m1", BAR[0], vss[1], LEFT - 0.5, vss[3])
     d.via(cell, *vss, "m1", "m2")

@@ -122,19 +122,8 @@ def draw(d):
             d.via(cell, x + start, centres_y[r] + BASE_BUS[0], x + end, centres_y[r] + BASE_BUS[1], "m3", "m4")
 
     # SUBSTRATE TIES
-    # The strips leave 0.25 um of Activ gap to the side columns, and an own pSD box
-    # bridges it because a pSD gap under 0.31 um is illegal.
-    strip_width = right - LEFT - 0.46
-    strips = [centres_y[0] - 4.35 + PITCH_Y * k for k in range(len(ROWS) + 1)]
+    strips = d.substrate_ties(cell, LEFT, right, centres_y[0] - 4.35, PITCH_Y, len(ROWS) + 1)
     top = strips[-1] + 1.0
-    for y in strips:
-        d.place(cell, d.pcell("ptap1", w=f"{strip_width:.3f}u", l="1u"), LEFT + 0.23, y)
-        d.box(cell, "psd", LEFT - 0.03, y - 0.03, right + 0.03, y + 1.03)
-        d.box(cell, "m1", LEFT - 0.94, y + 0.03, LEFT + 0.6, y + 0.97)
-        d.box(cell, "m1", right - 0.6, y + 0.03, right + 0.94, y + 0.97)
-    side = d.pcell("ptap1", w="1u", l=f"{top - strips[0]:.3f}u")
-    d.place(cell, side, LEFT - 1.02, strips[0])
-    d.place(cell, side, right + 0.02, strips[0])
 
     # VSS TRUNK
     trunk = (LEFT - 3.6, LEFT - 0.1)

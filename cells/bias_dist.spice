@@ -22,7 +22,7 @@ xcg4 iref vss cap_cmim w=54u l=54u
 * and needs no start-up. It moves with vdd and the rppd corner, which only
 * shifts the helper's own share of the pull-up.
 xmp0 gate gate vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=2.9p ad=2.9p ps=21.2u pd=21.2u
-xrp1 gate cascode vss rppd w=1u l=64u    ; 17 kohm, about 23 uA at 1.35 V and 85 C
+xrp1 gate cascode vss rppd w=1u l=64u    ; 17 kohm, 27 uA at 1.35 V and 85 C (slow)
 xrp2 cascode vss vss rppd w=1u l=38u     ; 10 kohm, cascode gate near 0.35 V
 
 * PULL-UP

@@ -437,10 +437,14 @@ signoff/buffer.toml on 2d0b85b.
      - low
      - tid_s21 was 0.48 dB at ss_hot, and at ss_hot the helper's pull-up ran out above
        six times the base current.
-     - The pull-up's reference resistor is 27 kohm instead of 38 kohm, about 40% more
-       current (0.15 mW), and the vcas resistor is 500 ohm instead of 2 kohm.
+     - The pull-up's reference resistor is 27 kohm instead of 38 kohm, which gives the
+       pull-up 236 uA at ss_hot (bias_dist's block bench, benches/blocks/bias_tb.sp, on
+       the schematic at e3ac743) and 0.12 mW more at tt, and the vcas resistor is
+       500 ohm instead of 2 kohm.
      - make sweeps, base current to ten times at ss_hot; tid at every corner.
-     - The bias now holds to seven times (doc/sweeps.rst). tid_current 0.74% at worst.
+     - The bias at ss_hot now holds to eight times (3.5% low) and fails from nine,
+       against six before (base-current sweep on 2d0b85b, doc/sweeps.rst).
+       tid_current 0.74% at worst.
        tid_s21 is not met: 0.670 dB at ss_hot, because the load at resonance adds the
        follower's input loading; three attempts are recorded in doc/failures.rst and
        the row stands in signoff/pending.

@@ -171,7 +171,8 @@ IIP3 moved with the position of the FFT grid
 - Cause: the FFT grid of the two-tone record held one or two points more than
   ngspice's uniform 5 ps steps, so every sample was interpolated between simulated
   points. At 34 points a cycle the cubic's error reached the level of the IM3 tones,
-  and IIP3 changed with the start of the record (iip3 bench at tt).
+  and IIP3 changed with the start of the record (iip3 bench at tt on the extracted core
+  of 0c81c4e, during the work that became 31d2df8).
 - Fix: the grid takes the record's length over its median step and ends on the last
   whole step, so where ngspice steps uniformly the FFT reads the simulated points.
 
@@ -182,7 +183,8 @@ P1dB read the switch-on of each tone
   the spectrum took both periods of its 200 MHz grid from t = 0. P1dB therefore
   averaged the switch-on of the tone and the start of a slow shift in bias that the
   drive sets up, which lasts far longer than the record and stays with self-heating
-  turned off. The -5 dBm run also stopped at ss_hot with "timestep too small" in Q4.
+  turned off. The -5 dBm run also stopped at ss_hot with "timestep too small" in Q4
+  (iip3 bench on the extracted core of 0c81c4e).
 - Fix: one run steps the tone up by 5 dB from -35 to -10 dBm, holds the three
   small-signal levels for 10 periods and the others for 20, and reads each level over
   its last 6 periods. P1dB is still a figure of a short drive, not of a settled one.
@@ -194,12 +196,26 @@ Reverse isolation of -40 dB with a 7 ohm load feed
 - Cause: with the load's supply node (vddl) fed from vdd through 7.3 ohm and decoupled
   to vsse, S12 at 5.8 GHz read -39.7 dB at tt, against -56 dB before the split (rf
   bench, ``signoff sim signoff/osalna.toml rf --corner tt`` on the tree that became
-  93f8f4f, before the feed was raised, with the buffer still a schematic). The output current returns through the bond of
-  vsso, vdd follows vsso's bounce through the follower's decoupling, and the feed and
-  the load's decoupling pass part of it into vsse, which is Q1's emitter reference.
-  More follower decoupling made it worse, which fits that path.
-- Fix: the feed is 20 ohm of rsil. S12 is -44.9 dB at tt in the same bench, and the
-  feed's 72 mV at 3.6 mA leaves Q1 a VCE of 0.40 V at ss_cold.
+  93f8f4f, before the feed was raised, with the buffer still a schematic). The output
+  current returns through the bond of vsso, vdd follows vsso's bounce through the
+  follower's decoupling, and the feed and the load's decoupling pass part of it into
+  vsse, which is Q1's emitter reference. In the exploration runs (extracted core of
+  0c81c4e, new load and buffer as schematics) more follower decoupling made S12 worse
+  and a larger feed made it better, which fits that path.
+- Fix: the feed is 20 ohm of rsil. S12 is -44.9 dB at tt in the sign-off run on
+  3cff3f2. The feed drops 72 mV at 3.6 mA and left Q1 a VCE of 0.40 V at ss_cold in an
+  operating point of the exploration runs (extracted core of 0c81c4e, new load and
+  buffer as schematics).
+
+TopMetal1 spacing at the tank MIM
+---------------------------------
+
+- Cause: with xct's side set to 28 um, the MIM PCell's top plate reached 39.86 um and
+  the TopMetal1 strap that carries vddl to xcl started 1.44 um from it, under the
+  1.64 um of TM1.b (``signoff run signoff/buffer.toml --only drc,lvs`` on the tree that
+  became 3cff3f2).
+- Fix: the strap starts 1.7 um past xct's side, so every side up to the retuning range
+  of the script keeps its spacing. DRC is clean.
 
 Model S21 0.44 dB low without the buffer's extraction
 -----------------------------------------------------
@@ -210,7 +226,7 @@ Model S21 0.44 dB low without the buffer's extraction
   a45c90c with the buffer's layout key).
 - Fix: the model network takes the capacitors of the extracted buffer that touch c2,
   the emitter net or the output, as it already did for the core. The difference fell
-  to 0.07 dB at tt.
+  to 0.07 dB at tt (sign-off run on 3cff3f2).
 
 Buffer deck's sink 24% low with a plain diode replica
 ------------------------------------------------------
@@ -222,7 +238,8 @@ Buffer deck's sink 24% low with a plain diode replica
   which stands in for the helper and is not allowed in a bench of the IP.
 - Fix: the replica's collector feeds its own base through 4 RB and the sink's through
   RB, as the helper node does in the macro. The sink runs at 0.97 to 1.00 of the
-  replica ratio over the three corners.
+  replica ratio over the three corners (buffer bench of ``signoff sim
+  signoff/buffer.toml`` on the extracted buffer, on the tree that became 526e27f).
 
 IIP3 2 dB lower with the drawn buffer's emitter wiring
 ------------------------------------------------------

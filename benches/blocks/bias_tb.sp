@@ -6,7 +6,8 @@ vsupply vdd 0 dc {vdd}
 biref vdd iref i = 875u*(temper+273.15)/300.15
 
 * BLOCK UNDER TEST
-xbias iref rfbias vcas vbn vdd 0 bias_dist
+xbias iref rfbias vcas vbn vdd vddl 0 bias_dist
+rfeed vdd vddl 20    ; the buffer's feed of the load's supply node
 
 * LOADS
 * Q1 at its cascode's emitter voltage and the buffer's sink at its emitter

@@ -56,7 +56,7 @@ The core (ptat_ref, trim_dac, bias_dist and lna_stage) is one layout cell, osaln
 - the replica's four instances take the middle row of Q1's 4 by 5 block, at Q1's pitch and orientation, with Q2's two rows straight above;
 - the 4:32 pair is a 6 by 6 array with the four diodes at its centre;
 - the PTAT mirror's fingers alternate in pairs with a dummy at each end, and each of the DAC's 79 iref units sits beside the itest finger of the same leg, in a 27 by 3 array that is point symmetric about leg 0 at its centre, with dummies at every row end;
-- Q1's emitters run on Metal2 to a Metal4 plane under Cbe and on to the e1 pin, while Q1's collectors rise to Q2 on Metal5, so the extraction holds 4.2 fF from e1 to c1;
+- Q1's emitters run on Metal2 to a Metal4 plane under Cbe and on to the e1 pin, while Q1's collectors rise to Q2 on Metal5, so the extraction holds 4.2 fF from e1 to c1 (`signoff extract signoff/core.toml osalna_core` on 2d0b85b);
 - the bottom plate of Q2's base decoupling is vddl and leaves on Metal5 at the right edge, and the vcas resistor stands beside it.
 
 ![The drawn core](doc/layout.png)

@@ -4,10 +4,10 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := rf iref startup helper stress tid model iip3 package
 
-.PHONY: all gds model typical crossings test pytest signoff pending plots layout-plot clean \
+.PHONY: all gds lef model typical crossings test pytest signoff pending plots layout-plot clean \
 	model-runs shares curves curves-plot touchstone sweeps sweeps-plot
 
-all: gds model
+all: gds lef model
 
 # The small-signal model, compiled for ngspice
 model: build/model/hbt_ss.osdi
@@ -20,6 +20,11 @@ build/model/hbt_ss.osdi: model/hbt_ss.va
 gds:
 	$(LAYOUT_PYTHON) layout/osalna_core.py build/gds/osalna_core.gds
 	$(LAYOUT_PYTHON) layout/ef_buffer.py build/gds/ef_buffer.gds
+
+# Their LEF abstracts, from the GDS and the schematics' port lists
+lef: gds
+	$(LAYOUT_PYTHON) layout/lef.py osalna_core build/gds/osalna_core.gds cells/osalna_core.spice build/lef/osalna_core.lef
+	$(LAYOUT_PYTHON) layout/lef.py ef_buffer build/gds/ef_buffer.gds cells/ef_buffer.spice build/lef/ef_buffer.lef
 
 # Typical-corner benches side by side, one ngspice thread each; the table is
 # build/signoff/osalna.sim/spec/table.md.

@@ -77,6 +77,20 @@ Only ptap1 strips on vss tap the substrate, since a second ground tapping it wou
 
 Every transistor of the macro is drawn and simulated from its extraction. Cin and the coils stay schematic, and the wires between the core's pins and the coils and the buffer keep named estimates in cells/osalna.spice. The pictures are made by `make layout-plot` (doc/layout_plot.py) from the GDS.
 
+## LEF abstracts
+
+`make lef`, part of `make all`, writes a LEF abstract of each drawn cell with layout/lef.py (build/lef/osalna_core.lef and build/lef/ef_buffer.lef). Each is a CLASS BLOCK macro of the cell's bounding box, on the layer names of the kit's technology LEF. The ports are read from the cell's .subckt line and found in the GDS by their labels, and each becomes a PIN on its labelled pin shapes. All other metal is OBS, merged on each layer. The script stops on a port without a label, a label that is no port and a pin shape without a label.
+
+| ports | direction | use |
+|---|---|---|
+| trim0..trim4 | INPUT | SIGNAL |
+| itest, rfout | OUTPUT | SIGNAL |
+| vdd | INOUT | POWER |
+| vss, vsse, vsso | INOUT | GROUND |
+| every other port (analog nodes and vddl) | INOUT | SIGNAL |
+
+A new port needs only its label in the layout script. A new digital input or output also needs its name in the patterns at the top of layout/lef.py, or it is written INOUT.
+
 ## Results
 
 Every figure below is after the production trim, from the run `signoff run signoff/osalna.toml` on commit 3cff3f2 (SIGNOFF OPEN, with tid_s21 on the pending list). In that run the core and the buffer are their layouts extracted with capacitance only (no wire resistance), Cin and the coils are schematics, and the package paths of the pin table are in place. The worst value over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) is given, and mismatch rows take the worst of 40 fixed-seed samples at each corner named. The specification asks for the mismatch S21 on the schematic; here it runs on the extracted cells, which is stricter.
@@ -120,7 +134,7 @@ model/hbt_ss.va is a hybrid-pi (gm, r_pi, RB, C_pi, C_mu, ro) with the shot nois
 
 The project needs `signoff`, the sign-off command installed on the project's machines. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list in signoff/pending, which CI prints. signoff/osalna.toml ends in SIGNOFF OPEN while tid_s21 stands there.
 
-There are three configurations. signoff/osalna.toml includes the locked corners and rows in signoff/osalna.limits.toml and gives the drawn core and the drawn buffer their layouts. It lists the core's four blocks with their schematics only, so every bench simulates the flat extractions of both cells, wires inside them included. It adds the project rows for Q1's current, the base-current test, the package box and the rejection below the band, and the two circuit faults, which patch a cell and its layout script alike so that LVS still matches and the rows judge the slip. signoff/core.toml (kind analog) runs DRC, LVS and extraction of the core at tt, ss_cold and ff_hot, one row on the core alone from benches/core.sp, and the layout fault (a missing via), which LVS must catch. signoff/buffer.toml (kind analog) runs DRC, LVS and extraction of the drawn buffer at the same corners, with one row on the buffer alone from benches/buffer.sp, which is the gain from c2 to rfout at 5.8 GHz into 50 ohm with the sink biased from a replica as in the macro.
+There are three configurations. signoff/osalna.toml includes the locked corners and rows in signoff/osalna.limits.toml and gives the drawn core and the drawn buffer their layouts. It lists the core's four blocks with their schematics only, so every bench simulates the flat extractions of both cells, wires inside them included. It adds the project rows for Q1's current, the base-current test, the package box and the rejection below the band, and the two circuit faults, which patch a cell and its layout script alike so that LVS still matches and the rows judge the slip. signoff/core.toml (kind analog) runs DRC, LVS, extraction and the LEF check of the core at tt, ss_cold and ff_hot, one row on the core alone from benches/core.sp, and the layout fault (a missing via), which LVS must catch. signoff/buffer.toml (kind analog) runs DRC, LVS, extraction and the LEF check of the drawn buffer at the same corners, with one row on the buffer alone from benches/buffer.sp, which is the gain from c2 to rfout at 5.8 GHz into 50 ohm with the sink biased from a replica as in the macro.
 
 Each bench of osalna.toml is a command (`python3 benches/run.py BENCH`) that reads itest at code 16 in one ngspice run, computes the code with the production trim routine, then runs the bench's plain decks on that code and shows, by reading itest at code 16 again, that both runs saw the same mismatch draw. A reading outside the trim range applies the nearest end code and prints `trim_reject = 1`. A bench exits non-zero only when a simulation fails. The benches find Q1 and the replica in the extracted netlist by their nets (base on b1, collector on iref), and the helper bench breaks the loop in its own copy of that netlist at every finger's gate of the helper.
 
@@ -132,9 +146,9 @@ The tester applies code 16 and reads itest at 27 C and 1.5 V with the pin held a
 
 ## Commands
 
-Draw the core and the buffer (build/gds/osalna_core.gds, build/gds/ef_buffer.gds); `make all` does this:
+Draw the core and the buffer (build/gds/osalna_core.gds, build/gds/ef_buffer.gds) and write their LEF abstracts (build/lef/osalna_core.lef, build/lef/ef_buffer.lef); `make all` does this:
 
-    make gds
+    make lef
 
 Run the typical-corner benches side by side and write their table (build/signoff/osalna.sim/spec/table.md):
 

@@ -1,7 +1,7 @@
 * MACRO FIRST
 * Its instance comes before every other device with mismatch, so the trim
 * reading and the measurement see the same draw.
-xdut rfin rfout trim0 trim1 trim2 trim3 trim4 itest vdd vss vsse vsso osalna
+xdut rfin rfout trim0 trim1 trim2 trim3 trim4 en itest vdd vss vsse vsso osalna
 
 * PACKAGE
 * Estimates of the bond wires and package paths, none of them measured. Every
@@ -25,6 +25,12 @@ et1 trim1 vss vdd vss {b1}
 et2 trim2 vss vdd vss {b2}
 et3 trim3 vss vdd vss {b3}
 et4 trim4 vss vdd vss {b4}
+
+* ENABLE
+* Driven by the same logic. en_ctl is 1 for on and 0 for power-down; a bench that
+* steps en alters this source to a pwl with 10 ns edges.
+ven_ctl en_ctl 0 dc 1
+ben en vss v=v(vdd,vss)*v(en_ctl)
 
 * TESTER PIN
 * rtest is 1 mohm while the tester holds itest and 1 Gohm when the pin is open.

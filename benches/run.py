@@ -27,7 +27,7 @@ F0_HZ = 5.8e9
 MODEL_OSDI = ROOT / "build/model/hbt_ss.osdi"
 MODEL_GROUPS = {"q1": 16, "q2": 8, "q4": 8, "q5": 16}
 MODEL_BLOCKS = ("osalna", "osalna_core", "lna_stage", "bias_dist", "ef_buffer")
-PORT_NETS = ("rfin", "rfout", "trim0", "trim1", "trim2", "trim3", "trim4", "itest", "vdd", "vss", "vsse", "vsso")
+PORT_NETS = ("rfin", "rfout", "trim0", "trim1", "trim2", "trim3", "trim4", "en", "itest", "vdd", "vss", "vsse", "vsso")
 
 
 # A failed ngspice run and a bench's own failed check are reported alike.
@@ -69,8 +69,7 @@ class Run:
     @property
     def levels(self):
         """The level files that the netlist does not define already."""
-        return [level for level in LEVELS
-                if not (self.extracted and level.endswith(f"{CORE}.spice"))]
+        return [level for level in LEVELS if not has_subckt(self.netlist_text, pathlib.Path(level).stem)]
 
     def _write_probes(self):
         """Sum the collector currents of Q1 and of the replica from the kit's device vectors."""
@@ -370,18 +369,76 @@ def bench_stress(run):
     vectors = " ".join(f"v({node})" for node in nodes)
     (run.folder / "stress_saves.inc").write_text(f"save {vectors}\n")
     (run.folder / "stress_write.inc").write_text(f"wrdata stress.txt {vectors}\n")
-    worst = (0.0, "", ("", ""), 0)
+
+    def worst_of(tag):
+        wave = run.data("stress.txt", len(nodes) + 1)
+        found = spice.max_terminal_voltage(devices, {node: wave[:, k + 1] for k, node in enumerate(nodes)})
+        print(f"lv_max_{tag}_v = {found[0]:.4g}")
+        return found + (tag,)
+
+    # Power-up, then en low from 8 to 14 us
+    (run.folder / "en_edges.inc").write_text(en_edges(STRESS_EN_EDGES_US) + "\n")
+    found = []
     for code in (0, 16, 31):
         for held in (True, False):
             tag = f"stress_code{code}_{'held' if held else 'open'}"
+            (run.folder / "stress.txt").unlink(missing_ok=True)
             run.deck("stress", tag=tag, rtest=1e-3 if held else 1e9, vtest=0.3, **run.bits(code))
-            wave = run.data("stress.txt", len(nodes) + 1)
-            waves = {node: wave[:, k + 1] for k, node in enumerate(nodes)}
-            found = spice.max_terminal_voltage(devices, waves)
-            if found[0] > worst[0]:
-                worst = found
+            found.append(worst_of(tag))
+
+    # Lasting power-down
+    (run.folder / "stress.txt").unlink(missing_ok=True)
+    run.deck("stress_off", rtest=1e9)
+    log = (run.folder / "stress_off.log").read_text()
+    if TRANSIENT_OP.search(log):
+        raise SimulationError("the power-down operating point did not converge and fell back to a transient")
+    found.append(worst_of("power_down"))
+
+    worst = max(found, key=lambda item: item[0])
     emit("lv_max_v", worst[0])
-    print(f"* worst lv device {worst[1]} between {worst[2][0]} and {worst[2][1]}")
+    print(f"* worst lv device {worst[1]} between {worst[2][0]} and {worst[2][1]} in {worst[4]}")
+
+
+# POWER-DOWN
+# en falls at 2 us and rises after 10 us of power-down; 15 us then covers the wake-up
+# budget three times over.
+EN_FALL_US = 2.0
+EN_LOW_US = 10.0
+EN_WAKE_WINDOW_US = 15.0
+EN_EDGE_US = 0.01
+STRESS_EN_EDGES_US = (8.0, 14.0)
+TRANSIENT_OP = re.compile(r"transient op", re.IGNORECASE)
+OFF_WINDOW_US = 1.0
+
+
+def en_edges(times_us, start_high=True):
+    """An alter line that gives en's control source 10 ns edges at the given times, in us."""
+    points, level = [(0.0, start_high)], start_high
+    for at in times_us:
+        points += [(at * 1e-6, level), ((at + EN_EDGE_US) * 1e-6, not level)]
+        level = not level
+    pairs = " ".join(f"{time:.9g} {int(high)}" for time, high in points)
+    return f"alter @ven_ctl[pwl] = [ {pairs} ]"
+
+
+def bench_wakeup(run):
+    trim_sample(run)
+    fall, rise = EN_FALL_US, EN_FALL_US + EN_LOW_US
+    stop = rise + EN_WAKE_WINDOW_US
+    (run.folder / "en_edges.inc").write_text(en_edges([fall, rise]) + "\n")
+    figures = run.deck("wakeup", tstop=f"{stop}u")
+    check_draw(run, figures)
+    wave = run.data("wakeup.txt", 3)
+    time, iq1, supply = wave[:, 0], wave[:, 1], -wave[:, 2]
+    before = float(np.interp((fall - 0.1) * 1e-6, time, iq1))
+    off = (time > (rise - OFF_WINDOW_US) * 1e-6) & (time < rise * 1e-6)
+    emit("q1_before_ma", before * 1e3)
+    emit("off_current_ua", float(np.mean(supply[off])) * 1e6)
+    emit("off_current_drift_ua", float(supply[off][-1] - supply[off][0]) * 1e6)
+    low = time < rise * 1e-6
+    emit("turnoff_us", bias.fall_time(time[low], iq1[low], (fall + EN_EDGE_US / 2) * 1e-6, 0.01 * before) * 1e6)
+    emit("wakeup_us", bias.settle_time(time, iq1, before, (rise + EN_EDGE_US / 2) * 1e-6, band=0.02) * 1e6)
+    emit("q1_after_pct", abs(iq1[-1] / before - 1) * 100)
 
 
 def corner_ibei(run):
@@ -623,6 +680,7 @@ BENCH = {
     "startup": bench_startup,
     "stress": bench_stress,
     "tid": bench_tid,
+    "wakeup": bench_wakeup,
 }
 
 

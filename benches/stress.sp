@@ -1,15 +1,17 @@
-osalna lv device voltage over a 1 us power-up ramp
+osalna lv device voltage over a 1 us power-up ramp and across en's edges
 
 .include fixture.inc
 vsupply supply 0 dc {vsup} pwl(0 0 1u {vsup})
 rsource rfin 0 50
 rload rfout 0 50
 
-* Gear integration, since the trapezoidal rule stalled on an npn13G2 during the ramp
-.option method=gear
+* Gear integration, since the trapezoidal rule stalled on an npn13G2 during the ramp,
+* and a tighter tolerance, since the buffer's npn13G2 stalled at ff_hot as it woke up
+.option method=gear reltol=1e-4
 
 .control
 .include stress_saves.inc
+.include en_edges.inc
 tran 20n 21u uic
 .include stress_write.inc
 .endc

@@ -1,4 +1,4 @@
-.subckt bias_dist iref rfbias vcas vbn vdd vddl vss
+.subckt bias_dist iref rfbias vcas vbn pd pdb vdd vddl vss
 
 * REPLICA
 * Four instances at the density of Q1, collector on iref.
@@ -23,7 +23,12 @@ xcg4 iref vss cap_cmim w=54u l=54u
 * shifts the helper's own share of the pull-up.
 xmp0 gate gate vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=2.9p ad=2.9p ps=21.2u pd=21.2u
 xrp1 gate cascode vss rppd w=1u l=64u    ; 17 kohm, 27 uA at 1.35 V and 85 C (slow)
-xrp2 cascode vss vss rppd w=1u l=38u     ; 10 kohm, cascode gate near 0.35 V
+xrp2 cascode rps vss rppd w=1u l=38u     ; 10 kohm, cascode gate near 0.35 V
+xrps rps pdb vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u    ; cuts the reference in power-down
+
+* IREF CLAMP
+* With the DAC off, only leakage would set the helper's gate, so it is held at vss.
+xicl iref pd vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 
 * PULL-UP
 xmp1 drain gate vdd vdd sg13_lv_pmos w=100u l=0.5u ng=20 as=29p ad=29p ps=212u pd=212u    ; 10 times the reference

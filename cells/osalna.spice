@@ -1,5 +1,5 @@
-.subckt osalna rfin rfout trim0 trim1 trim2 trim3 trim4 itest vdd vss vsse vsso
-xcore b1 e1 c2 vbn trim0 trim1 trim2 trim3 trim4 itest vdd vss vddl osalna_core
+.subckt osalna rfin rfout trim0 trim1 trim2 trim3 trim4 en itest vdd vss vsse vsso
+xcore b1 e1 c2 vbn trim0 trim1 trim2 trim3 trim4 en itest vdd vss vddl osalna_core
 
 * INPUT MATCH
 * Le returns on vsse, a pin of its own, so the output stage's return current

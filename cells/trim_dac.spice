@@ -1,4 +1,4 @@
-.subckt trim_dac vpg trim0 trim1 trim2 trim3 trim4 iref itest vdd vss
+.subckt trim_dac vpg trim0 trim1 trim2 trim3 trim4 iref itest pdb vdd vss
 * Junction areas: as = ad = 0.29u x w, ps = pd = 2 x (w + ng x 0.29u)
 
 * BIT INVERTERS
@@ -48,5 +48,11 @@ xcast itest vc sumt sumt sg13_hv_pmos w=120u l=0.45u ng=12 as=34.8p ad=34.8p ps=
 * at the bias leg's drain, and vc follows the PTAT current.
 xmb nbias vpg vdd vdd sg13_lv_pmos w=4u l=4u ng=2 as=1.16p ad=1.16p ps=9.16u pd=9.16u
 xmbc vc vc nbias nbias sg13_hv_pmos w=3.75u l=0.45u ng=1 as=1.087p ad=1.087p ps=8.08u pd=8.08u
-xrc vc vss vss rppd w=0.5u l=108u b=0    ; vc near 0.2 V at 27 C
+xrc vc rcs vss rppd w=0.5u l=108u b=0    ; vc near 0.2 V at 27 C
+
+* POWER-DOWN
+* The cascodes' gates go to vdd and the bias leg opens, so every lv drain rests
+* near vdd on its own leakage instead of wherever leakage alone would put it.
+xvcu vc pdb vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xrcs rcs pdb vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u    ; about 1% of xrc when on
 .ends

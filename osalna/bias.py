@@ -47,5 +47,29 @@ def settle_time(time, current, target, ramp_end, band=0.05):
     return float(max(0.0, outside[-1] - ramp_end))
 
 
+def fall_time(time, current, start, level):
+    """Time from start until the current stays below level.
+
+    A current still above level at the last point reads the whole stretch from start
+    to the end of the record, which is then only a lower bound.
+    """
+    time = _finite(time, "time")
+    current = _finite(current, "current")
+    if time.shape != current.shape or time.size < 2:
+        raise ValueError("time and current must be equal arrays of two points or more")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time must rise")
+    if not time[0] <= start < time[-1]:
+        raise ValueError("the start must lie inside the record")
+    if level <= 0:
+        raise ValueError("level must be positive")
+    above = time[(current > level) & (time >= start)]
+    if above.size == 0:
+        return 0.0
+    if above[-1] == time[-1]:
+        return float(time[-1] - start)
+    return float(above[-1] - start)
+
+
 def _finite(values, name):
     return finite(values, name).astype(float)

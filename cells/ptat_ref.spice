@@ -72,8 +72,8 @@ xmoff vpg pdb vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.16p ad=1.16p ps=8.58u 
 * once, they emptied those drains into the dead core and the lv devices saw 1.6 V.
 * pdc gates the mirror's and the sense copy's cascodes, pdcb the DAC's cascode bias.
 xpcp pdc pdb vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xpcn pdc pdb vss vss sg13_hv_nmos w=0.5u l=10u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u    ; weak, pdc falls in about 0.2 us
-xcpdc pdc vss cap_cmim w=14u l=14u    ; 0.3 pF
+xpcn pdc pdb vss vss sg13_hv_nmos w=0.5u l=10u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u    ; weak, pdc falls to half in about 60 ns
+xcpdc pdc vss cap_cmim w=8u l=8u    ; 0.1 pF, slow enough that no lv drain is emptied, fast enough not to let the kick run long
 xcbp pdcb pdc vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xcbn pdcb pdc vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 .ends

@@ -2,7 +2,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(PYTHON)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := rf iref startup helper stress tid model iip3 package
+BENCHES := rf iref startup helper stress wakeup tid model iip3 package
 
 .PHONY: all gds lef model typical crossings test pytest signoff pending plots layout-plot clean \
 	model-runs shares curves curves-plot touchstone sweeps sweeps-plot

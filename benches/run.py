@@ -86,11 +86,12 @@ class Run:
     def bits(self, code):
         return {f"b{bit}": (code >> bit) & 1 for bit in range(5)}
 
-    def deck(self, name, tag=None, netlist=None, replace=None, levels=None, **params):
+    def deck(self, name, tag=None, netlist=None, replace=None, levels=None, pauses=0, **params):
         """Write one deck with the run's header, cells and parameters, run it, return its figures.
 
         replace maps tokens of the deck's body to the text that stands for them in this run,
-        and levels, where given, replaces the level files.
+        and levels, where given, replaces the level files. pauses counts the stops that the
+        deck sets on purpose.
         """
         values = dict(vsup=self.vdd, tcorner=self.temp, vtest=0.4, rtest=1e9, **self.bits(self.code))
         values.update(params)
@@ -112,7 +113,7 @@ class Run:
         stem = tag or name
         deck = self.folder / f"{stem}.cir"
         deck.write_text("\n".join(lines) + "\n")
-        text = spice.run_deck(deck, self.folder)
+        text = spice.run_deck(deck, self.folder, pauses)
         return spice.read_figures(text)
 
     def data(self, name, columns, complex_values=False):
@@ -343,23 +344,40 @@ def iref_grid(sweep):
 
 def bench_startup(run):
     trim_sample(run)
-    settle = []
+    settle, q1_settle = [], []
     power = None
     for ramp in RAMPS_US:
         stop = ramp + SETTLE_WINDOW_US
         tag = f"startup_{ramp:g}us"
         figures = run.deck("startup", tag=tag, tramp=f"{ramp}u", tstop=f"{stop}u")
         check_draw(run, figures, f"draw_drift_{ramp:g}us_ramp_ppm")
-        wave = run.data("startup.txt", 3)
-        time, iref, supply = wave[:, 0], wave[:, 1], -wave[:, 2]
+        wave = run.data("startup.txt", 4)
+        time, iref, supply, iq1 = wave[:, 0], wave[:, 1], -wave[:, 2], wave[:, 3]
         target = float(bias.ptat_target(run.temp))
         settle.append(bias.settle_time(time, iref, target, ramp * 1e-6) * 1e6)
         emit(f"t_settle_{ramp:g}us_ramp_us", settle[-1])
+
+        # Q1 to 2% of its final current, the wake-up bench's measure
+        q1_settle.append(bias.settle_time(time, iq1, float(iq1[-1]), ramp * 1e-6, band=0.02) * 1e6)
+        emit(f"q1_settle_{ramp:g}us_ramp_us", q1_settle[-1])
         if ramp == RAMPS_US[0]:
             tail = time > time[-1] - 2e-6
             power = run.vdd * float(np.mean(supply[tail])) * 1e3
     emit("t_settle_us", max(settle))
+    emit("q1_settle_us", max(q1_settle))
     emit("p_mw", power)
+
+
+# POWER-DOWN
+# en falls at 2 us and rises after 10 us of power-down; 15 us then covers the wake-up
+# budget three times over.
+EN_FALL_US = 2.0
+EN_LOW_US = 10.0
+EN_WAKE_WINDOW_US = 15.0
+EN_EDGE_US = 0.01
+STRESS_EN_EDGES_US = (8.0, 14.0)
+TRANSIENT_OP = re.compile(r"transient op", re.IGNORECASE)
+OFF_WINDOW_US = 1.0
 
 
 def bench_stress(run):
@@ -399,18 +417,6 @@ def bench_stress(run):
     print(f"* worst lv device {worst[1]} between {worst[2][0]} and {worst[2][1]} in {worst[4]}")
 
 
-# POWER-DOWN
-# en falls at 2 us and rises after 10 us of power-down; 15 us then covers the wake-up
-# budget three times over.
-EN_FALL_US = 2.0
-EN_LOW_US = 10.0
-EN_WAKE_WINDOW_US = 15.0
-EN_EDGE_US = 0.01
-STRESS_EN_EDGES_US = (8.0, 14.0)
-TRANSIENT_OP = re.compile(r"transient op", re.IGNORECASE)
-OFF_WINDOW_US = 1.0
-
-
 def en_edges(times_us, start_high=True):
     """An alter line that gives en's control source 10 ns edges at the given times, in us."""
     points, level = [(0.0, start_high)], start_high
@@ -439,6 +445,61 @@ def bench_wakeup(run):
     emit("turnoff_us", bias.fall_time(time[low], iq1[low], (fall + EN_EDGE_US / 2) * 1e-6, 0.01 * before) * 1e6)
     emit("wakeup_us", bias.settle_time(time, iq1, before, (rise + EN_EDGE_US / 2) * 1e-6, band=0.02) * 1e6)
     emit("q1_after_pct", abs(iq1[-1] / before - 1) * 100)
+
+
+# MODE CHANGES
+# Outside CI, for the crossings runs: en toggled with 1 us pulses, en rising halfway
+# up a 1 us supply ramp, and a code 8 steps away applied while powered down.
+MODE_PULSE_US = 1.0
+MODE_PULSES = 4
+MODE_RAMP_US = 1.0
+MODE_EN_RISE_US = 0.5
+MODE_RETRIM_STEP = 8
+MODE_RETRIM_EDGES_US = (2.0, 8.0)
+MODE_RETRIM_AT_US = 5.0
+
+
+def bench_modes(run):
+    trim_sample(run)
+    reference = run.deck("q1_op")["q1_ma"] * 1e-3
+    emit("q1_op_ma", reference * 1e3)
+
+    def judge(case, start_us, stop_us, target):
+        wave = run.data("modes.txt", 3)
+        time, iq1 = wave[:, 0], wave[:, 1]
+        if time[-1] < stop_us * 1e-6 * (1 - 1e-6):
+            raise SimulationError(f"{case}: the record ends at {time[-1]:g} s, before {stop_us} us")
+        emit(f"{case}_settle_us", bias.settle_time(time, iq1, target, start_us * 1e-6, band=0.02) * 1e6)
+        emit(f"{case}_q1_pct", abs(iq1[-1] / target - 1) * 100)
+
+    # Pulses
+    edges = [EN_FALL_US + k * MODE_PULSE_US for k in range(2 * MODE_PULSES)]
+    (run.folder / "en_edges.inc").write_text(en_edges(edges) + "\n")
+    stop = edges[-1] + EN_WAKE_WINDOW_US
+    figures = run.deck("modes_pulses", tstop=f"{stop}u")
+    check_draw(run, figures)
+    judge("pulses", edges[-1] + EN_EDGE_US / 2, stop, reference)
+
+    # Ramp
+    (run.folder / "en_edges.inc").write_text(en_edges([MODE_EN_RISE_US], start_high=False) + "\n")
+    stop = MODE_RAMP_US + EN_WAKE_WINDOW_US
+    figures = run.deck("modes_ramp", tramp=f"{MODE_RAMP_US}u", tstop=f"{stop}u")
+    check_draw(run, figures)
+    judge("ramp", MODE_RAMP_US, stop, reference)
+
+    # Code changed in power-down
+    code = run.code + MODE_RETRIM_STEP if run.code < 16 else run.code - MODE_RETRIM_STEP
+    emit("retrim_code", code)
+    target = run.deck("q1_op", tag="q1_op_retrim", **run.bits(code))["q1_ma"] * 1e-3
+    emit("q1_op_retrim_ma", target * 1e3)
+    (run.folder / "en_edges.inc").write_text(en_edges(MODE_RETRIM_EDGES_US) + "\n")
+    (run.folder / "retrim_stop.inc").write_text(f"stop when time > {MODE_RETRIM_AT_US * 1e-6:g}\n")
+    (run.folder / "retrim.inc").write_text("".join(f"alter et{bit} gain={value}\n"
+                                                   for bit, value in enumerate(run.bits(code).values())))
+    stop = MODE_RETRIM_EDGES_US[1] + EN_WAKE_WINDOW_US
+    figures = run.deck("modes_retrim", pauses=1, tstop=f"{stop}u")
+    check_draw(run, figures)
+    judge("retrim", MODE_RETRIM_EDGES_US[1] + EN_EDGE_US / 2, stop, target)
 
 
 def corner_ibei(run):
@@ -675,6 +736,7 @@ BENCH = {
     "rf": bench_rf,
     "iref": bench_iref,
     "model": bench_model,
+    "modes": bench_modes,
     "package": bench_package,
     "package_sweep": bench_package_sweep,
     "startup": bench_startup,

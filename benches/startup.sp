@@ -13,6 +13,6 @@ rload rfout 0 50
 .include saves.inc
 tran 50n $&tstop uic
 .include probes.inc
-wrdata startup.txt iref i(vsupply)
+wrdata startup.txt iref i(vsupply) iq1
 .endc
 .end

@@ -15,6 +15,8 @@ TERMINALS = ("d", "g", "s", "b")
 GROUND_NAMES = ("0", "gnd")
 
 _FAILURE = re.compile(r"^\s*Error|simulation\(s\) aborted|Simulation interrupted", re.IGNORECASE | re.MULTILINE)
+_PAUSE = re.compile(r"^\s*\d+\s*:\s*condition met: stop\b", re.MULTILINE)
+_PAUSE_NOTICE = re.compile(r"^tran simulation interrupted\s*$", re.MULTILINE)
 _FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(.*)$")
 
 
@@ -33,18 +35,28 @@ def write_spiceinit(folder, osdi):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def run_deck(deck, folder):
+def run_deck(deck, folder, pauses=0):
     """Run one deck in batch mode in folder, with stdout and stderr in files of their own.
 
     ngspice's notes on stderr can land inside a line of stdout, so the two are kept apart.
     Returns the log text; an error in either, or a non-zero exit, raises NgspiceError.
+    A deck that stops its transient on purpose to alter a source and resume gives pauses,
+    the number of stops it sets; exactly that many stop conditions must be met, each with
+    its one interruption notice, and any other interruption still fails.
     """
     deck, folder = Path(deck), Path(folder)
     log, errors = folder / f"{deck.stem}.log", folder / f"{deck.stem}.err"
     with open(log, "w") as out, open(errors, "w") as err:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=err)
     text = log.read_text()
-    if done.returncode != 0 or _FAILURE.search(text + errors.read_text()):
+    notes = errors.read_text()
+    met = len(_PAUSE.findall(text + notes))
+    interrupted = len(_PAUSE_NOTICE.findall(notes))
+    if met != pauses or interrupted != pauses:
+        raise NgspiceError(f"{deck.stem}: {met} stop conditions met and {interrupted} transients "
+                           f"interrupted, {pauses} expected; see {log} and {errors}")
+    notes = _PAUSE_NOTICE.sub("", notes)
+    if done.returncode != 0 or _FAILURE.search(text + notes):
         raise NgspiceError(f"{deck.stem}: ngspice failed, see {log} and {errors}")
     return text
 

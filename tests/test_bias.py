@@ -86,3 +86,41 @@ def test_worst_error_refuses_bad_input():
         bias.worst_error([27.0], [])
     with pytest.raises(ValueError):
         bias.worst_error([27.0, 85.0], [I0, np.inf])
+
+
+def test_fall_time_of_a_decay():
+    time = np.linspace(0, 10e-6, 10001)
+    current = np.where(time < 1e-6, 1.0, np.exp(-np.maximum(time - 1e-6, 0) / 0.1e-6))
+    # below 1% once exp(-t/tau) < 0.01, that is 0.1 us x ln(100) after the edge
+    assert bias.fall_time(time, current, 1e-6, 0.01) == pytest.approx(0.1e-6 * np.log(100), abs=2e-9)
+
+
+def test_fall_time_ignores_what_came_before_the_start():
+    time = np.linspace(0, 10e-6, 101)
+    current = np.zeros_like(time)
+    current[time < 2e-6] = 1.0
+    assert bias.fall_time(time, current, 3e-6, 0.01) == 0.0
+
+
+def test_fall_time_counts_a_late_rebound():
+    time = np.linspace(0, 10e-6, 101)
+    current = np.zeros_like(time)
+    current[(time > 5e-6) & (time < 6e-6)] = 1.0
+    assert bias.fall_time(time, current, 1e-6, 0.01) == pytest.approx(4.9e-6, abs=1e-9)
+
+
+def test_fall_time_never_off_reads_the_whole_window():
+    time = np.linspace(0, 10e-6, 101)
+    assert bias.fall_time(time, np.ones_like(time), 1e-6, 0.01) == pytest.approx(9e-6)
+
+
+@pytest.mark.parametrize("time, current, start, level", [
+    ([0.0, 1e-6], [1.0, 1.0, 1.0], 0.0, 0.01),
+    ([0.0, 2e-6, 1e-6], [1.0, 1.0, 1.0], 0.0, 0.01),
+    ([0.0, 1e-6, 2e-6], [1.0, np.nan, 1.0], 0.0, 0.01),
+    ([0.0, 1e-6, 2e-6], [1.0, 1.0, 1.0], 5e-6, 0.01),
+    ([0.0, 1e-6, 2e-6], [1.0, 1.0, 1.0], 0.0, 0.0),
+])
+def test_fall_time_refuses_bad_input(time, current, start, level):
+    with pytest.raises(ValueError):
+        bias.fall_time(np.array(time), np.array(current), start, level)

@@ -3,6 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from osalna import spice
 from osalna.spice import flatten_lv_devices, load_wrdata, max_terminal_voltage, read_figures
 
 CASES = Path(__file__).parent / "cases"
@@ -182,3 +183,49 @@ def test_missing_node_fails():
         max_terminal_voltage([], waveforms)
     with pytest.raises(ValueError):
         max_terminal_voltage([device("x1", "a", "b", "0", "0")], {"a": np.zeros(3), "b": np.zeros(2)})
+
+
+PAUSED_DECK = """paused transient
+v1 a 0 dc 1
+e1 b 0 a 0 1
+r1 b c 1k
+c1 c 0 1n
+.control
+{stops}
+tran 10n 20u
+alter e1 gain=2
+{delete}
+resume
+wrdata out.txt v(c)
+.endc
+.end
+"""
+
+
+def paused(tmp_path, stops, delete="delete all"):
+    deck = tmp_path / "paused.cir"
+    deck.write_text(PAUSED_DECK.format(stops=stops, delete=delete))
+    return deck
+
+
+def test_a_counted_pause_runs_to_the_end(tmp_path):
+    spice.run_deck(paused(tmp_path, "stop when time > 5u"), tmp_path, pauses=1)
+    wave = spice.load_wrdata(tmp_path / "out.txt", 2)
+    assert wave[-1, 0] == pytest.approx(20e-6)
+    assert wave[-1, 1] == pytest.approx(2.0, rel=1e-3)
+
+
+def test_an_uncounted_pause_fails(tmp_path):
+    with pytest.raises(spice.NgspiceError):
+        spice.run_deck(paused(tmp_path, "stop when time > 5u"), tmp_path)
+
+
+def test_a_pause_that_never_comes_fails(tmp_path):
+    with pytest.raises(spice.NgspiceError):
+        spice.run_deck(paused(tmp_path, "stop when time > 50u"), tmp_path, pauses=1)
+
+
+def test_a_second_stop_fails(tmp_path):
+    # The stop is left standing, so the resumed run stops again at once.
+    with pytest.raises(spice.NgspiceError):
+        spice.run_deck(paused(tmp_path, "stop when time > 5u", delete=""), tmp_path, pauses=1)

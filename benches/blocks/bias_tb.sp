@@ -6,7 +6,7 @@ vsupply vdd 0 dc {vdd}
 biref vdd iref i = 875u*(temper+273.15)/300.15
 
 * BLOCK UNDER TEST
-xbias iref rfbias vcas vbn vdd vddl 0 bias_dist
+xbias iref rfbias vcas vbn 0 vdd vdd vddl 0 bias_dist    ; powered up
 rfeed vdd vddl 20    ; the buffer's feed of the load's supply node
 
 * LOADS

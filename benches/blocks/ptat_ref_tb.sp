@@ -1,8 +1,8 @@
 ptat_ref start-up from 0 V on 1 us and 100 us supply ramps, trim_dac at code 16 as load
 .param tramp=1u
 
-xref vpg vcore 0 ptat_ref
-xdac vpg 0 0 0 0 trim4 iref itest vdd 0 trim_dac
+xref vpg vcore pd pdb pdcb vcore 0 ptat_ref    ; en rides on the supply
+xdac vpg 0 0 0 0 trim4 iref itest pdcb vdd 0 trim_dac
 
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
 vcore vdd vcore 0

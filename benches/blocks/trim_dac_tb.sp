@@ -3,8 +3,8 @@ trim_dac with ptat_ref, dc levels over trim codes
 .param b0='code-2*floor(code/2)' b1='floor(code/2)-2*floor(code/4)' b2='floor(code/4)-2*floor(code/8)'
 .param b3='floor(code/8)-2*floor(code/16)' b4='floor(code/16)-2*floor(code/32)'
 
-xref vpg vdd 0 ptat_ref
-xdac vpg trim0 trim1 trim2 trim3 trim4 iref itest vdd 0 trim_dac
+xref vpg vdd pd pdb pdcb vdd 0 ptat_ref
+xdac vpg trim0 trim1 trim2 trim3 trim4 iref itest pdcb vdd 0 trim_dac
 
 vdd vdd 0 {vdd}
 vref iref 0 {viref}

@@ -3,8 +3,8 @@ trim_dac and ptat_ref lv device voltages over a 1 us ramp, codes 0 16 31, itest 
 .param b0='code-2*floor(code/2)' b1='floor(code/2)-2*floor(code/4)' b2='floor(code/4)-2*floor(code/8)'
 .param b3='floor(code/8)-2*floor(code/16)' b4='floor(code/16)-2*floor(code/32)'
 
-xref vpg vdd 0 ptat_ref
-xdac vpg trim0 trim1 trim2 trim3 trim4 iref itest vdd 0 trim_dac
+xref vpg vdd pd pdb pdcb vdd 0 ptat_ref    ; en rides on the supply
+xdac vpg trim0 trim1 trim2 trim3 trim4 iref itest pdcb vdd 0 trim_dac
 
 vdd vdd 0 pwl(0 0 1u {vdd})
 vref iref 0 0.35

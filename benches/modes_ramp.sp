@@ -1,0 +1,19 @@
+osalna en rising during the supply ramp, every node from 0 V
+* en is driven from the ramping supply, low until en_edges.inc raises it.
+
+.include fixture.inc
+vsupply supply 0 dc {vsup} pwl(0 0 {tramp} {vsup})
+rsource rfin 0 50
+rload rfout 0 50
+
+.option method=gear reltol=1e-4
+
+.control
+.include draw_check.inc
+.include saves.inc
+.include en_edges.inc
+tran 20n $&tstop uic
+.include probes.inc
+wrdata modes.txt iq1 i(vsupply)
+.endc
+.end

@@ -1,0 +1,24 @@
+osalna trim code changed in power-down
+* en falls and rises as en_edges.inc gives; the transient stops while en is low,
+* takes the new code from retrim.inc and resumes (retrim_stop.inc sets the stop).
+
+.include fixture.inc
+vsupply supply 0 {vsup}
+rsource rfin 0 50
+rload rfout 0 50
+
+.option method=gear reltol=1e-4
+
+.control
+.include draw_check.inc
+.include saves.inc
+.include en_edges.inc
+.include retrim_stop.inc
+tran 20n $&tstop
+.include retrim.inc
+delete all
+resume
+.include probes.inc
+wrdata modes.txt iq1 i(vsupply)
+.endc
+.end

@@ -284,3 +284,42 @@ S21 shift at five times the base current
   need about +2% at ss_hot while ss_cold already reads +2.5%, so the row is not met.
   The circuit keeps RB at 9.45 um and the 16 dB load, and tid_s21 stands in
   signoff/pending with its best figure, 0.60 dB.
+
+lv drains emptied when the cascodes were released with en
+---------------------------------------------------------
+
+- Cause: in the first power-down circuit the gates of xm1c, xmsc and the DAC's cascode
+  bias vc returned from vdd the moment en rose, while the kicker was only starting to
+  pull vpg down from vdd. The cascodes emptied the lv drains below them into the dead
+  core, and xm1, xms and the DAC's units saw 1.5 to 1.6 V from drain to source at
+  ff_hot across en's rising edge (stress bench at the five corners, ``signoff sim`` with
+  the core as its schematic, on the tree that became a543c7c). Making the first
+  inverter of en weak did not help, because the kicker and the cascodes still moved
+  together.
+- Fix: the cascodes' gates follow pdc, which falls through a weak pull-down into a MIM
+  after en rises, and the DAC's cascode bias takes its release from pdc through an
+  inverter (pdcb). The kick lifts the lv drains before the cascodes conduct. With the
+  MIM at 14 by 14 um the largest lv voltage fell to 1.03 V at ff_hot.
+
+Q1 at 2.4 times its current on waking
+-------------------------------------
+
+- Cause: with pdc's MIM at 14 by 14 um (0.3 pF) the sense copy's cascode stayed off for
+  about 0.2 us, so nothing held the kicker back and vpg fell to 0.35 V. Q1's current
+  rose to 2.4 times its value and took 4.2 to 4.7 us to return within 2% (wakeup bench at
+  the five corners, core as its schematic, on a543c7c). Putting the sense copy's
+  cascode on pd alone, so that it is released at once, gave xms 1.6 V from drain to
+  source at ff_cold, and a 5 by 5 um MIM gave xm1 1.37 V there.
+- Fix: the MIM is 8 by 8 um (0.1 pF) and pdc falls to half in about 60 ns. vpg falls no
+  lower than 0.83 V at tt, Q1 peaks at 1.25 times its current, wake-up is 2.0 to 3.5 us
+  and the largest lv voltage stays at 1.03 V (the same benches on the tree that became
+  the next commit).
+
+Buffer stalled on waking at ff_hot
+----------------------------------
+
+- Cause: with the default tolerance the transient of the wakeup bench stopped with a
+  time step too small as the buffer's npn13G2 turned on again at ff_hot (core as its
+  schematic, on the tree that became a543c7c).
+- Fix: the wakeup and stress decks run with reltol = 1e-4 beside Gear integration, as
+  the block testbenches already do. The run completes at every corner.

@@ -7,8 +7,7 @@ vsupply supply 0 {vsup}
 rsource rfin 0 50
 rload rfout 0 50
 
-* Gear integration, since the trapezoidal rule stalled on an npn13G2 during the ramp,
-* and a tighter tolerance, since the buffer's npn13G2 stalled at ff_hot as it woke up
+* Gear integration, with the tolerance of the block testbenches
 .option method=gear reltol=1e-4
 
 .control

@@ -314,12 +314,3 @@ Q1 at 2.4 times its current on waking
   lower than 0.83 V at tt, Q1 peaks at 1.25 times its current, wake-up is 2.0 to 3.5 us
   and the largest lv voltage stays at 1.03 V (the same benches on the tree that became
   the next commit).
-
-Buffer stalled on waking at ff_hot
-----------------------------------
-
-- Cause: with the default tolerance the transient of the wakeup bench stopped with a
-  time step too small as the buffer's npn13G2 turned on again at ff_hot (core as its
-  schematic, on the tree that became a543c7c).
-- Fix: the wakeup and stress decks run with reltol = 1e-4 beside Gear integration, as
-  the block testbenches already do. The run completes at every corner.

@@ -62,9 +62,10 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# Datasheet plot from the rf runs of the last whole sign-off run.
+# Datasheet plots from the rf and wakeup runs of the last whole sign-off run.
 plots:
 	$(PYTHON) doc/plots.py build/signoff/osalna/spec/rf doc/s_parameters.png
+	$(PYTHON) doc/wakeup_plot.py build/signoff/osalna/spec/wakeup doc/wakeup.png
 
 # Pictures of the drawn core and buffer, from their GDS
 layout-plot: gds

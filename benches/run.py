@@ -380,6 +380,14 @@ TRANSIENT_OP = re.compile(r"transient op", re.IGNORECASE)
 OFF_WINDOW_US = 1.0
 
 
+def power_down_op(run, name, **params):
+    """Run an operating-point deck with en low; one that fell back to a transient fails."""
+    figures = run.deck(name, **params)
+    if TRANSIENT_OP.search((run.folder / f"{name}.log").read_text()):
+        raise SimulationError(f"{name}: the power-down operating point did not converge and fell back to a transient")
+    return figures
+
+
 def bench_stress(run):
     trim_sample(run)
     devices = spice.flatten_lv_devices(run.macro_text, "osalna", "xdut", port_nets={net: net for net in PORT_NETS})
@@ -406,10 +414,7 @@ def bench_stress(run):
 
     # Lasting power-down
     (run.folder / "stress.txt").unlink(missing_ok=True)
-    run.deck("stress_off", rtest=1e9)
-    log = (run.folder / "stress_off.log").read_text()
-    if TRANSIENT_OP.search(log):
-        raise SimulationError("the power-down operating point did not converge and fell back to a transient")
+    power_down_op(run, "stress_off", rtest=1e9)
     found.append(worst_of("power_down"))
 
     worst = max(found, key=lambda item: item[0])
@@ -445,6 +450,7 @@ def bench_wakeup(run):
     emit("turnoff_us", bias.fall_time(time[low], iq1[low], (fall + EN_EDGE_US / 2) * 1e-6, 0.01 * before) * 1e6)
     emit("wakeup_us", bias.settle_time(time, iq1, before, (rise + EN_EDGE_US / 2) * 1e-6, band=0.02) * 1e6)
     emit("q1_after_pct", abs(iq1[-1] / before - 1) * 100)
+    emit("off_current_lasting_ua", power_down_op(run, "off_op")["off_op_ua"])
 
 
 # MODE CHANGES

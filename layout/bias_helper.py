@@ -2,6 +2,8 @@ from draw import Drawing
 
 STRAP = 0.6        # source and drain bus width on Metal2
 PAD = 0.29         # Metal1 landing under a Via1
+PD_TRACK = (149.5, 149.9)       # Metal2 down the right edge from the reference
+PDB_TRACK = (151.0, 151.4)
 
 
 # MOS ROWS
@@ -197,12 +199,44 @@ def draw(d):
     link_bar = (rp1[3][0][0], rp1[3][0][1], rp2[0][0][2], rp1[3][0][3])
     d.via(cell, x0 + 10.6, link_bar[1] - 0.2, x0 + 11.2, link_bar[3] + 0.1, "m1", "m3")
     d.box(cell, "m3", x0 + 10.6, link_bar[1] - 0.2, x0 + 11.2, 60.7)
-    foot = head_via(d, cell, rp2[1][0], "m1", "m2", down=1.4)
-    d.box(cell, "m2", 104.0, foot[1], foot[2], foot[3])
-    d.via(cell, 104.0, foot[1] - 0.4, 107.0, foot[3] + 0.4, "m2", "m5")
-    d.place(cell, d.pcell("ptap1", w="1u", l="1u"), column[5] - 0.6, 4.0)
-    d.box(cell, "m1", column[5] - 0.46, 4.09, foot[2], 4.69)
-    d.box(cell, "m1", foot[0], 4.09, foot[2], foot[3])
+    foot = rp2[1][0]
+    cut = x0 + 11.0                 # xrps, drain on the chain's foot
+    d.place(cell, d.pcell("nmosHV", w="4u", l="0.45u", ng="1"), cut, 1.5)
+    d.box(cell, "m1", cut + 0.9, 5.5, cut + 1.06, 6.1)
+    d.box(cell, "m1", cut + 0.9, 5.7, foot[2] - 0.18, 6.1)
+    d.box(cell, "m1", foot[0] + 0.18, 5.7, foot[2] - 0.18, foot[3])
+    d.box(cell, "m1", cut + 0.07, 5.5, cut + 0.23, 6.57)
+    d.via(cell, cut - 0.05, 5.97, cut + 0.35, 6.57, "m1", "m2")
+    d.box(cell, "m2", 104.0, 5.97, cut + 0.35, 6.57)
+    d.via(cell, 104.0, 5.57, 107.0, 6.97, "m2", "m5")
+    d.place(cell, d.pcell("ptap1", w="1u", l="1u"), cut - 2.2, 2.5)
+    d.box(cell, "m1", cut - 1.28, 2.8, cut + 0.23, 3.2)
+
+    # xrps gate, pdb from the block's top
+    d.box(cell, "poly", cut + 0.34, 0.8, cut + 0.79, 1.5)
+    d.box(cell, "cont", cut + 0.485, 0.9, cut + 0.645, 1.06)
+    d.box(cell, "m1", cut - 0.4, 0.75, cut + 0.8, 1.2)
+    d.via(cell, cut - 0.4, 0.75, cut + 0.05, 1.2, "m1", "m2")
+    d.box(cell, "m2", cut - 0.4, 0.75, PDB_TRACK[1], 1.15)
+    d.box(cell, "m2", PDB_TRACK[0], 0.75, PDB_TRACK[1], 133.0)
+    pins["pdb"] = ("m2", (PDB_TRACK[0], 132.6, PDB_TRACK[1], 133.0))
+
+    # IREF CLAMP
+    # xicl, drain on the iref stack below it, source to the capacitor's vss plane
+    clamp = x0 - 2.4
+    d.place(cell, d.pcell("nmosHV", w="2u", l="0.45u", ng="1"), clamp, 87.5)
+    d.box(cell, "m1", clamp + 0.9, 86.0, clamp + 1.06, 87.5)
+    d.box(cell, "m1", 109.6, 88.0, clamp + 0.23, 88.5)
+    d.via(cell, 109.6, 87.5, 111.0, 89.5, "m1", "m5")
+    d.place(cell, d.pcell("ptap1", w="1u", l="1u"), 109.8, 90.2)
+    d.box(cell, "m1", 109.88, 89.5, 110.72, 90.3)
+    d.box(cell, "poly", clamp + 0.34, 89.68, clamp + 0.79, 90.3)
+    d.box(cell, "cont", clamp + 0.485, 89.98, clamp + 0.645, 90.14)
+    d.box(cell, "m1", clamp + 0.3, 89.9, clamp + 0.8, 91.5)
+    d.via(cell, clamp + 0.3, 90.7, clamp + 0.8, 91.5, "m1", "m2")
+    d.box(cell, "m2", clamp + 0.3, 91.1, PD_TRACK[1], 91.5)
+    d.box(cell, "m2", PD_TRACK[0], 91.1, PD_TRACK[1], 133.0)
+    pins["pd"] = ("m2", (PD_TRACK[0], 132.6, PD_TRACK[1], 133.0))
 
     # RIGHT-EDGE PINS
     # b1, base and vbn leave the distribution resistors' feet; b1 and base drop on

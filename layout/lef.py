@@ -13,7 +13,7 @@ DRAWING, PIN, LABEL = 0, 2, 25
 # A port that no pattern names is an analog node, INOUT and SIGNAL.
 POWER = ["vdd"]
 GROUND = ["vss", "vsse", "vsso"]
-INPUTS = ["trim[0-9]*"]
+INPUTS = ["trim[0-9]*", "en"]
 OUTPUTS = ["itest", "rfout"]
 
 

@@ -23,6 +23,10 @@ VSS_TRUNK = (172.0, 176.0)
 VDD_RISER = (146.5, 148.5)
 VBN_RISER = 161.5
 
+# Metal2 verticals from the reference's power-down ports, beside the vdd riser
+POWER_DOWN = {"pdcb": 140.0, "en": 144.0}
+EN_Y = 136.5                        # en's run from the left edge, between the bias block and the DAC
+
 
 def placed(pins, origin):
     """Pins of a block placed at origin, in the core's coordinates."""
@@ -94,11 +98,40 @@ def draw(d):
     d.via(core, VBN_RISER, 119.0, VBN_RISER + 1.0, 120.0, "m3", "m4")
     d.box(core, "m3", VBN_RISER, 119.0, RIGHT, 120.0)
 
+    # POWER-DOWN
+    # Each port of the reference leaves its left edge on Metal3 and turns down on
+    # Metal2. The lower a port, the nearer the reference it turns, so no two cross.
+    for net in ("pd", "pdb"):
+        _, (u0, v0, u1, v1) = bias[net]
+        _, (x0, y0, x1, y1) = ptat[net]
+        d.box(core, "m3", u0, y0, x1, y1)
+        d.via(core, u0, y0, u1, y1, "m2", "m3")
+        d.box(core, "m2", u0, v0, u1, y1)
+
+    # pdcb to the DAC's pdb
+    x = POWER_DOWN["pdcb"]
+    _, (u0, v0, u1, v1) = dac["pdb"]
+    _, (x0, y0, x1, y1) = ptat["pdcb"]
+    d.box(core, "m3", x, y0, x1, y1)
+    d.via(core, x, y0, x + 0.4, y1, "m2", "m3")
+    d.box(core, "m2", x, v0, x + 0.4, y1)
+    d.box(core, "m2", u0, v0, x + 0.4, v1)
+
+    # en from the core's left edge
+    x = POWER_DOWN["en"]
+    _, (x0, y0, x1, y1) = ptat["en"]
+    d.box(core, "m3", x, y0, x1, y1)
+    d.via(core, x, y0, x + 0.4, y1, "m2", "m3")
+    d.box(core, "m2", x, EN_Y - 0.2, x + 0.4, y1)
+    d.box(core, "m2", 0.0, EN_Y - 0.2, x + 0.4, EN_Y + 0.2)
+    d.via(core, 0.0, EN_Y - 0.6, 1.2, EN_Y + 0.6, "m2", "m3")
+
     # PORTS
     ports = {
         "b1": lna["b1"], "e1": lna["e1"], "c2": lna["c2"], "vddl": lna["vddl"],
         "vbn": ("m3", (RIGHT - 2.0, 119.0, RIGHT, 120.0)),
         "itest": dac["itest"],
+        "en": ("m3", (0.0, EN_Y - 0.6, 1.2, EN_Y + 0.6)),
         "vdd": ("m4", (VDD_RISER[0] - 10.0, dac["vdd"][1][1], VDD_RISER[1] + 10.0, dac["vdd"][1][3])),
         "vss": ("m4", (0.0, BOTTOM, 20.0, BOTTOM + 4.0)),
     }

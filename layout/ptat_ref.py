@@ -35,6 +35,27 @@ CAP_SIZE = 30.0
 RPTAT_X = 82.0
 RPTAT_Y = 9.0
 
+# POWER-DOWN ROW
+# Under the vss rail: the nmos row hangs from the rail, the pmos row stands on a vdd
+# rail of its own, and the gate pads sit in the band between the two rows.
+NMOS_Y = -2.2                       # Activ bottom of the 1u nmos
+PMOS_TOP = -4.6                     # Activ top of every pmos
+GATE_PAD = (-3.6, -3.2)
+DRAIN_PAD = (-3.0, -2.6)
+VDD_RAIL = (-11.0, -10.0)
+INVERTERS = [("en", "pd", 3.0), ("pd", "pdb", 5.6), ("pdc", "pdcb", 8.2)]
+RELEASE_X = 11.0                    # xpcp, and xpcn to its right
+OFF_X = 46.5                        # xmoff
+TRACKS = {"pdcb": -5.0, "en": -5.8, "pd": -6.6, "pdc": -7.4, "pdb": -8.2}    # Metal3 centres
+RELEASE_CAP = (54.0, -14.5)
+PDC_ISLAND = (50.0, -8.6, 52.4, -6.2)
+
+# Metal3 lines up through the vss rail, whose Metal3 is cut for them
+PD_LINE = (22.7, 23.2)
+PDC_LINE = (28.3, 28.8)
+VPG_LINE = (47.33, 47.73)
+VDD_LINE = (85.8, 87.6)
+
 
 def strip(x):
     """Centre of diffusion strip x of the mirror row."""
@@ -58,7 +79,12 @@ def gate_bar(d, cell, x0, x1, y0, contacts):
 
 
 def supplies(d, cell):
-    d.via(cell, 0, 0, WIDTH, VSS_TOP, "m1", "m4")
+    cuts = [(x0 - 0.6, x1 + 0.6) for x0, x1 in (PD_LINE, PDC_LINE, VPG_LINE, VDD_LINE)]
+    edges = [0.0] + [x for cut in cuts for x in cut]
+    for x0, x1 in zip(edges[0::2], edges[1::2]):
+        d.via(cell, x0, 0, x1, VSS_TOP, "m1", "m4")
+    for layer in ("m1", "m2", "m4"):
+        d.box(cell, layer, 0, 0, WIDTH, VSS_TOP)
     tap = d.pcell("ptap1", w="1u", l="1u")
     for x in range(3, 86, 8):
         d.place(cell, tap, x, 1.25)
@@ -133,9 +159,10 @@ def cascode(d, cell):
     d.box(cell, "m2", 26.4, y + 8.27, 27.0, M1D_BUS[1])
     d.via(cell, 26.4, M1D_BUS[0], 27.0, M1D_BUS[1], "m2", "m3")
 
-    # gate to vss
+    # gate to pdc
     gate_bar(d, cell, x + 0.34, x + 1.62, y - 0.62, [x + 0.565, x + 1.395])
-    d.box(cell, "m1", x + 0.3, 38.2, x + 0.8, y - 0.27)
+    d.box(cell, "m1", x + 0.3, 38.3, x + 0.8, y - 0.27)
+    d.via(cell, PDC_LINE[0], 38.3, PDC_LINE[1], 38.9, "m1", "m3")
 
     # drain to nb
     d.via(cell, x + 0.78, y + 1.0, x + 1.18, y + 7.5, "m1", "m2")
@@ -145,12 +172,12 @@ def cascode(d, cell):
 
 def startup(d, cell):
     # vss rail with substrate ties, up from the bus under the cap
-    d.box(cell, "m1", 2.6, 37.2, 29.0, 38.2)
+    d.box(cell, "m1", 2.6, 37.2, 27.6, 38.2)
     tap = d.pcell("ptap1", w="1u", l="1u")
     for x in (3.0, 8.0, 13.0, 18.0):
         d.place(cell, tap, x, 37.2)
     d.via(cell, 24.0, 37.2, 25.0, 38.2, "m1", "m3")
-    d.box(cell, "m3", 24.0, VSS_TOP - 0.5, 25.0, 47.6)
+    d.box(cell, "m3", 24.0, VSS_TOP - 0.5, 25.0, 38.2)
 
     # kicker xmk, turned so its source faces the rail
     d.place(cell, d.pcell("nmosHV", w="10u", l="0.45u", ng="1"), 14.0, 39.0, rotation=1)
@@ -174,6 +201,15 @@ def startup(d, cell):
     d.box(cell, "m1", 7.16, 42.8, 18.5, 43.2)
     d.via(cell, 20.53, 39.3, 20.93, 40.1, "m1", "m2")
 
+    # hold-off xmkh beside them, gate on pd
+    d.place(cell, d.pcell("nmosHV", w="1u", l="0.45u", ng="1"), 22.4, 39.2)
+    d.box(cell, "m1", 22.47, 38.2, 22.63, 39.2)
+    d.box(cell, "poly", 22.74, 40.38, 23.19, 40.76)
+    d.box(cell, "cont", 22.885, 40.53, 23.045, 40.69)
+    d.via(cell, PD_LINE[0], 40.45, PD_LINE[1], 40.95, "m1", "m3")
+    d.via(cell, 23.23, 39.3, 23.53, 39.8, "m1", "m2")
+    d.box(cell, "m2", 20.53, 39.3, 23.53, 39.7)
+
     # kg
     for x0, x1, y0 in ((8.55, 8.95, 41.3), (14.25, 14.85, 39.3), (20.53, 20.93, 39.3)):
         d.box(cell, "m2", x0, y0, x1, 41.7)
@@ -190,13 +226,19 @@ def startup(d, cell):
     d.box(cell, "poly", 6.72, 46.78, 8.0, 47.22)
     d.box(cell, "cont", 7.6, 46.92, 7.76, 47.08)
     d.via(cell, 7.45, 46.87, 8.1, 47.6, "m1", "m3")
+    d.box(cell, "m3", 7.45, 47.6, 8.1, 48.7)
 
     d.place(cell, d.pcell("pmosHV", w="0.5u", l="10u", ng="1"), 8.6, 45.5)
     d.via(cell, 8.55, 45.55, 8.95, 45.95, "m1", "m2")
     d.box(cell, "m2", 8.55, 41.3, 8.95, 45.95)
     gate_bar(d, cell, 8.94, 18.94, 46.18, [9.5 + 2.0 * i for i in range(5)])
     d.via(cell, 13.5, 46.27, 14.1, 47.3, "m1", "m3")
-    d.box(cell, "m3", 7.45, 46.9, 25.0, 47.6)
+
+    # pd to xmpu and xmkh, pdc over them to xmsc and the mirror's cascode
+    d.box(cell, "m3", 13.5, 46.9, PD_LINE[1], 47.6)
+    d.box(cell, "m3", PD_LINE[0], TRACKS["pd"] - 0.2, PD_LINE[1], 47.6)
+    d.box(cell, "m3", 7.45, 48.2, PDC_LINE[1], 48.7)
+    d.box(cell, "m3", PDC_LINE[0], TRACKS["pdc"] - 0.2, PDC_LINE[1], 48.7)
 
     d.place(cell, d.pcell("ntap1", w="1u", l="1u"), 20.6, 45.25)
     d.box(cell, "m1", 19.05, 45.55, 20.68, 45.95)
@@ -292,6 +334,104 @@ def decoupling(d, cell):
     return (0, plate - 2.5, 4.1, plate)
 
 
+def gate_pad(d, cell, x):
+    """Contact on the gate of the device at x, in the band between the rows; returns its Via1's span."""
+    d.box(cell, "cont", x + 0.485, GATE_PAD[0] + 0.12, x + 0.645, GATE_PAD[1] - 0.12)
+    d.box(cell, "m1", x - 0.3, GATE_PAD[0], x + 0.7, GATE_PAD[1])
+    d.via(cell, x - 0.3, GATE_PAD[0], x + 0.1, GATE_PAD[1], "m1", "m2")
+    return (x - 0.3, x + 0.1, GATE_PAD[1])
+
+
+def drain_pad(d, cell, x):
+    """Via1 on the right-hand strip of the device at x; returns its span."""
+    d.via(cell, x + 0.83, DRAIN_PAD[0], x + 1.13, DRAIN_PAD[1], "m1", "m2")
+    return (x + 0.83, x + 1.13, DRAIN_PAD[1])
+
+
+def power_down(d, cell):
+    nmos = d.pcell("nmosHV", w="1u", l="0.45u", ng="1")
+    pmos = d.pcell("pmosHV", w="2u", l="0.45u", ng="1")
+    drops = {net: [] for net in TRACKS}
+
+    # INVERTERS
+    # xenp/xenn, xpdp/xpdn and xcbp/xcbn, one gate line through both rows
+    for source, output, x in INVERTERS:
+        d.place(cell, nmos, x, NMOS_Y)
+        d.place(cell, pmos, x, PMOS_TOP - 2.0)
+        d.box(cell, "poly", x + 0.34, PMOS_TOP + 0.18, x + 0.79, NMOS_Y - 0.18)
+        d.box(cell, "m1", x + 0.9, PMOS_TOP, x + 1.06, NMOS_Y)
+        d.box(cell, "m1", x + 0.07, NMOS_Y + 1.0, x + 0.23, 0)
+        d.box(cell, "m1", x + 0.07, VDD_RAIL[1], x + 0.23, PMOS_TOP - 2.0)
+        drops[source].append(gate_pad(d, cell, x))
+        drops[output].append(drain_pad(d, cell, x))
+
+    # RELEASE
+    # xpcp pulls pdc up at once, the long xpcn lets it down slowly
+    x = RELEASE_X
+    d.place(cell, pmos, x, PMOS_TOP - 2.0)
+    d.place(cell, d.pcell("nmosHV", w="0.5u", l="10u", ng="1"), x, NMOS_Y + 0.5)
+    d.box(cell, "poly", x + 0.34, PMOS_TOP + 0.18, x + 0.79, NMOS_Y + 0.32)
+    d.box(cell, "m1", x + 0.9, PMOS_TOP, x + 1.06, DRAIN_PAD[1])
+    d.box(cell, "m1", x + 0.07, NMOS_Y + 1.0, x + 0.23, 0)
+    d.box(cell, "m1", x + 0.07, VDD_RAIL[1], x + 0.23, PMOS_TOP - 2.0)
+    drops["pdb"].append(gate_pad(d, cell, x))
+    drops["pdc"].append(drain_pad(d, cell, x))
+    far = x + 9.55                  # so that its right-hand strip is xpcn's drain
+    d.box(cell, "m1", far + 0.9, DRAIN_PAD[0], far + 1.06, NMOS_Y + 0.5)
+    drops["pdc"].append(drain_pad(d, cell, far))
+
+    # XMOFF
+    x = OFF_X
+    d.place(cell, d.pcell("pmosHV", w="4u", l="0.45u", ng="1"), x, PMOS_TOP - 4.0)
+    d.box(cell, "poly", x + 0.34, PMOS_TOP + 0.18, x + 0.79, GATE_PAD[1] + 0.1)
+    d.box(cell, "m1", x + 0.07, VDD_RAIL[1], x + 0.23, PMOS_TOP - 4.0)
+    drops["pdb"].append(gate_pad(d, cell, x))
+    d.box(cell, "m1", x + 0.9, PMOS_TOP, x + 1.06, DRAIN_PAD[1])
+    d.via(cell, VPG_LINE[0], DRAIN_PAD[0], VPG_LINE[1], DRAIN_PAD[1], "m1", "m3")
+    d.box(cell, "m3", VPG_LINE[0], DRAIN_PAD[0], VPG_LINE[1], 7.1)
+    d.via(cell, VPG_LINE[0], 6.3, VPG_LINE[1], 7.1, "m3", "m4")
+
+    # WELL AND TIES
+    d.box(cell, "nwell", INVERTERS[0][2] - 0.62, VDD_RAIL[0] - 0.5, OFF_X + 1.75, PMOS_TOP + 0.62)
+    d.box(cell, "tgo", INVERTERS[0][2] - 0.7, PMOS_TOP - 4.7, OFF_X + 1.8, NMOS_Y + 1.6)
+    tap = d.pcell("ntap1", w="1u", l="1u")
+    for x in (3.0, 13.0, 23.0, 33.0, 43.0):
+        d.place(cell, tap, x, VDD_RAIL[0])
+    d.box(cell, "m1", INVERTERS[0][2] - 0.5, VDD_RAIL[0], VDD_LINE[1], VDD_RAIL[1])
+
+    # vdd up the right edge, past the vss rail on Metal3
+    d.via(cell, VDD_LINE[0], VDD_RAIL[0], VDD_LINE[1], VDD_RAIL[1], "m1", "m3")
+    d.box(cell, "m3", VDD_LINE[0], VDD_RAIL[0], VDD_LINE[1], VSS_TOP + 1.5)
+    d.via(cell, VDD_LINE[0], VSS_TOP + 0.5, VDD_LINE[1], VSS_TOP + 1.5, "m3", "m4")
+    d.box(cell, "m4", VDD_LINE[0], VSS_TOP + 0.5, VDD_LINE[1], VDD_BOTTOM)
+
+    # RELEASE CAPACITOR
+    # top plate out to pdc on an island, bottom plate up onto the vss rail
+    x, y = RELEASE_CAP
+    d.place(cell, d.pcell("cmim", w="14u", l="14u"), x, y)
+    d.box(cell, "tm1", PDC_ISLAND[0], PDC_ISLAND[1], x + 1.0, PDC_ISLAND[3])
+    d.via(cell, *PDC_ISLAND, "m3", "tm1")
+    d.box(cell, "m5", x - 0.6, y + 14.0, x + 14.6, VSS_TOP - 0.5)
+    d.via(cell, x, 0.5, x + 14.0, VSS_TOP - 0.5, "m4", "m5")
+
+    # TRACKS
+    # Metal2 drops from the pads to one Metal3 track for each net; the ports are
+    # the tracks' left ends.
+    ports = ("en", "pd", "pdb", "pdcb")
+    ends = {"pd": [PD_LINE[1]], "pdc": [PDC_LINE[1], PDC_ISLAND[2]]}
+    pins = {}
+    for net, y in TRACKS.items():
+        for x0, x1, top in drops[net]:
+            d.box(cell, "m2", x0, y - 0.2, x1, top)
+            d.via(cell, x0, y - 0.2, x1, y + 0.2, "m2", "m3")
+        left = 0.0 if net in ports else min(x0 for x0, x1, top in drops[net])
+        right = max([x1 for x0, x1, top in drops[net]] + ends.get(net, []))
+        d.box(cell, "m3", left, y - 0.2, right, y + 0.2)
+        if net in ports:
+            pins[net] = ("m3", (0.0, y - 0.2, 1.0, y + 0.2))
+    return pins
+
+
 def draw(d):
     cell = d.cell("ptat_ref_block")
     supplies(d, cell)
@@ -306,6 +446,7 @@ def draw(d):
         "vdd": ("m4", (0, VDD_BOTTOM, WIDTH, HEIGHT)),
         "vss": ("m4", (0, 0, WIDTH, VSS_TOP)),
     }
+    pins.update(power_down(d, cell))
     return cell, pins
 
 

@@ -38,6 +38,9 @@ CHANNEL = ["legi0", "legi1", "legi2", "legi3", "legi4", "legt0", "legt1", "legt2
 CHANNEL_Y = 35.0                # lowest leg bus, one per um
 INVERTER_Y = [21.0 + 5.0 * k for k in range(5)]
 RAIL = (135.3, 136.5)           # vpg, on the right edge
+CUT_X = 127.5                   # xrcs
+UP_X = 117.0                    # xvcu, its well joined to that of xmb
+PDB_BAR = (14.25, 14.65)
 TOP = ARRAY_Y + 98.0
 
 # name, finger, fingers, NWell left edge, source net, drain net, bit
@@ -302,7 +305,7 @@ def draw(d):
     d.box(block, "m2", 99.8, ROW_E + 0.4, 100.2, mbc["tap"][1] - 0.1)
     d.via(block, 99.8, mbc["tap"][0] + 0.1, 100.2, mbc["tap"][1] - 0.1, "m1", "m2")
 
-    # xrc, eight straight segments in series from vc down to vss
+    # xrc, eight straight segments in series from vc down to rcs
     for i in range(8):
         x = 102.5 + 1.5 * i
         d.place(block, d.pcell("rppd", w="0.5u", l="13.5u", b="0"), x, ROW_E)
@@ -310,7 +313,45 @@ def draw(d):
             y = ROW_E + 13.63 if i % 2 == 0 else ROW_E - 0.43
             d.box(block, "m1", x + 0.02, y, x + 1.98, y + 0.3)
     d.box(block, "m1", 113.02, 2.0, 113.48, ROW_E - 0.13)
-    d.via(block, 112.9, 1.0, 113.6, 2.9, "m1", "m4")
+    d.via(block, 112.95, 2.0, 113.55, 2.6, "m1", "m2")
+    d.box(block, "m2", 112.95, 2.0, CUT_X + 1.13, 2.4)
+
+    # POWER-DOWN
+    # xrcs opens the bias leg below xrc and xvcu pulls vc up. pdb comes in on the
+    # right edge, under the vpg rail.
+
+    # xrcs, drain on rcs, source and a substrate tie down to the vss bar
+    x, y = CUT_X, 10.0
+    d.place(block, d.pcell("nmosHV", w="4u", l="0.45u", ng="1"), x, y)
+    d.via(block, x + 0.83, y + 0.3, x + 1.13, y + 3.7, "m1", "m2")
+    d.box(block, "m2", x + 0.83, 2.0, x + 1.13, y + 3.7)
+    d.box(block, "m1", x + 0.07, 8.0, x + 0.23, y)
+    d.via(block, x - 0.2, 8.0, x + 0.4, 8.6, "m1", "m4")
+    d.box(block, "m4", x - 0.2, 2.5, x + 0.4, 8.6)
+    d.place(block, d.pcell("ptap1", w="1u", l="1u"), x - 1.8, y + 0.5)
+    d.box(block, "m1", x - 0.88, y + 0.8, x + 0.23, y + 1.2)
+    d.box(block, "poly", x + 0.34, y + 4.18, x + 0.79, y + 4.6)
+    d.box(block, "cont", x + 0.485, y + 4.35, x + 0.645, y + 4.51)
+    d.box(block, "m1", x + 0.2, y + 4.25, x + 1.5, y + 4.65)
+    d.via(block, x + 1.05, y + 4.25, x + 1.5, y + 4.65, "m1", "m2")
+
+    # xvcu, drain over the resistor to vc at xrc's head
+    x, y = UP_X, 9.0
+    d.place(block, d.pcell("pmosHV", w="2u", l="0.45u", ng="1"), x, y)
+    d.box(block, "nwell", x - 0.62, ROW_E + 3.3, x + 1.75, y)
+    d.box(block, "m1", x + 0.07, ROW_E + 3.0, x + 0.23, y)
+    d.via(block, x + 0.83, y + 0.3, x + 1.13, y + 1.7, "m1", "m3")
+    d.box(block, "m3", 102.52, y + 0.5, x + 1.13, y + 0.9)
+    d.box(block, "m3", 102.52, ROW_E - 0.53, 102.98, y + 0.9)
+    d.via(block, 102.52, ROW_E - 0.53, 102.98, ROW_E - 0.13, "m1", "m3")
+
+    # its gate, and the pdb bar past that of xrcs to the edge
+    d.box(block, "poly", x + 0.34, y + 2.18, x + 0.79, y + 2.6)
+    d.box(block, "cont", x + 0.485, y + 2.32, x + 0.645, y + 2.48)
+    d.box(block, "m1", x + 0.3, y + 2.25, x + 0.83, y + 3.2)
+    d.via(block, x + 0.3, y + 2.8, x + 0.83, y + 3.2, "m1", "m2")
+    d.box(block, "m2", x + 0.3, y + 2.8, x + 0.7, PDB_BAR[1])
+    d.box(block, "m2", x + 0.3, PDB_BAR[0], RAIL[1], PDB_BAR[1])
 
     # BUSES
     buses = dict(channel, sumi=SUMI_BUS, sumt=SUMT_BUS, **{f"on{k}": ON_BUS[k] for k in range(5)})
@@ -327,6 +368,7 @@ def draw(d):
         "iref": ("m3", (54.0, 0.0, 58.0, 3.0)),
         "itest": ("m3", (0.0, 8.2, 1.5, 10.2)),
         "vpg": ("m3", (RAIL[0], 70.0, RAIL[1], 74.0)),
+        "pdb": ("m2", (RAIL[1] - 1.0, PDB_BAR[0], RAIL[1], PDB_BAR[1])),
     }
     for k, y in enumerate(INVERTER_Y):
         d.box(block, "m3", 0.0, y - 0.55, 1.2, y + 0.65)

@@ -47,7 +47,8 @@ INVERTERS = [("en", "pd", 3.0), ("pd", "pdb", 5.6), ("pdc", "pdcb", 8.2)]
 RELEASE_X = 11.0                    # xpcp, and xpcn to its right
 OFF_X = 46.5                        # xmoff
 TRACKS = {"pdcb": -5.0, "en": -5.8, "pd": -6.6, "pdc": -7.4, "pdb": -8.2}    # Metal3 centres
-RELEASE_CAP = (54.0, -14.5)
+RELEASE_CAP = (54.0, -9.0)
+RELEASE_CAP_SIZE = 8.0
 PDC_ISLAND = (50.0, -8.6, 52.4, -6.2)
 
 # Metal3 lines up through the vss rail, whose Metal3 is cut for them
@@ -408,11 +409,12 @@ def power_down(d, cell):
     # RELEASE CAPACITOR
     # top plate out to pdc on an island, bottom plate up onto the vss rail
     x, y = RELEASE_CAP
-    d.place(cell, d.pcell("cmim", w="14u", l="14u"), x, y)
+    size = RELEASE_CAP_SIZE
+    d.place(cell, d.pcell("cmim", w=f"{size:g}u", l=f"{size:g}u"), x, y)
     d.box(cell, "tm1", PDC_ISLAND[0], PDC_ISLAND[1], x + 1.0, PDC_ISLAND[3])
     d.via(cell, *PDC_ISLAND, "m3", "tm1")
-    d.box(cell, "m5", x - 0.6, y + 14.0, x + 14.6, VSS_TOP - 0.5)
-    d.via(cell, x, 0.5, x + 14.0, VSS_TOP - 0.5, "m4", "m5")
+    d.box(cell, "m5", x - 0.6, y + size, x + size + 0.6, VSS_TOP - 0.5)
+    d.via(cell, x, 0.5, x + size, VSS_TOP - 0.5, "m4", "m5")
 
     # TRACKS
     # Metal2 drops from the pads to one Metal3 track for each net; the ports are

@@ -188,6 +188,16 @@ def trim_sample(run):
     return result
 
 
+def rising(wave):
+    """A transient record without the points that repeat the time before them.
+
+    wrdata prints nine digits, so where the solver takes steps of a few attoseconds
+    several points print the same time.
+    """
+    keep = np.concatenate([[True], np.diff(wave[:, 0]) > 0])
+    return wave[keep]
+
+
 def check_draw(run, figures, name="draw_drift_ppm"):
     """The measurement deck read itest at code 16 again; a different draw gives a different reading.
 
@@ -351,7 +361,7 @@ def bench_startup(run):
         tag = f"startup_{ramp:g}us"
         figures = run.deck("startup", tag=tag, tramp=f"{ramp}u", tstop=f"{stop}u")
         check_draw(run, figures, f"draw_drift_{ramp:g}us_ramp_ppm")
-        wave = run.data("startup.txt", 4)
+        wave = rising(run.data("startup.txt", 4))
         time, iref, supply, iq1 = wave[:, 0], wave[:, 1], -wave[:, 2], wave[:, 3]
         target = float(bias.ptat_target(run.temp))
         settle.append(bias.settle_time(time, iref, target, ramp * 1e-6) * 1e6)
@@ -439,7 +449,7 @@ def bench_wakeup(run):
     (run.folder / "en_edges.inc").write_text(en_edges([fall, rise]) + "\n")
     figures = run.deck("wakeup", tstop=f"{stop}u")
     check_draw(run, figures)
-    wave = run.data("wakeup.txt", 3)
+    wave = rising(run.data("wakeup.txt", 3))
     time, iq1, supply = wave[:, 0], wave[:, 1], -wave[:, 2]
     before = float(np.interp((fall - 0.1) * 1e-6, time, iq1))
     off = (time > (rise - OFF_WINDOW_US) * 1e-6) & (time < rise * 1e-6)
@@ -471,7 +481,7 @@ def bench_modes(run):
     emit("q1_op_ma", reference * 1e3)
 
     def judge(case, start_us, stop_us, target):
-        wave = run.data("modes.txt", 3)
+        wave = rising(run.data("modes.txt", 3))
         time, iq1 = wave[:, 0], wave[:, 1]
         if time[-1] < stop_us * 1e-6 * (1 - 1e-6):
             raise SimulationError(f"{case}: the record ends at {time[-1]:g} s, before {stop_us} us")

@@ -40,3 +40,10 @@ def test_start_low():
 def test_times_rise():
     pwl = points(run.en_edges([2.0, 12.0, 13.0, 14.0]))
     assert np.all(np.diff(pwl[:, 0]) > 0)
+
+
+def test_rising_drops_repeated_times_only():
+    wave = np.array([[0.0, 1.0], [1e-6, 2.0], [1e-6, 3.0], [1e-6, 4.0], [2e-6, 5.0]])
+    kept = run.rising(wave)
+    assert kept[:, 0].tolist() == [0.0, 1e-6, 2e-6]
+    assert kept[:, 1].tolist() == [1.0, 2.0, 5.0]

@@ -7,8 +7,8 @@ vsupply supply 0 {vsup}
 rsource rfin 0 50
 rload rfout 0 50
 
-* Gear integration, with the tolerance of the block testbenches
-.option method=gear reltol=1e-4
+* Gear integration, as in the decks with a supply ramp
+.option method=gear
 
 .control
 .include draw_check.inc

@@ -5,9 +5,8 @@ vsupply supply 0 dc {vsup} pwl(0 0 1u {vsup})
 rsource rfin 0 50
 rload rfout 0 50
 
-* Gear integration, since the trapezoidal rule stalled on an npn13G2 during the ramp,
-* with the tolerance of the block testbenches
-.option method=gear reltol=1e-4
+* Gear integration, since the trapezoidal rule stalled on an npn13G2 during the ramp
+.option method=gear
 
 .control
 .include stress_saves.inc

@@ -314,3 +314,19 @@ Q1 at 2.4 times its current on waking
   lower than 0.83 V at tt, Q1 peaks at 1.25 times its current, wake-up is 2.0 to 3.5 us
   and the largest lv voltage stays at 1.03 V (the same benches on the tree that became
   the next commit).
+
+Power-down transient stalled at ss_cold on the extracted core
+-------------------------------------------------------------
+
+- Cause: the new decks ran with reltol = 1e-4. With en low on the extracted core at
+  ss_cold the solver cut its time step to 2.5e-20 s, each time with trouble on the
+  branch of a source that drives only gates (en's, then trim4's), so the stress bench's
+  transient aborted during the power-down and the wakeup bench had reached 6.6 us after
+  22 minutes (``signoff sim signoff/osalna.toml wakeup stress`` on the tree that became
+  the next commit). A shunt of 1 Tohm on every node (rshunt) did not help. en came from
+  a B source, en = v(vdd, vss) x v(en_ctl), and the same product from a polynomial
+  source ran the wakeup deck to 3.2 us in 20 s instead of 4 minutes, but the stress
+  deck still aborted at 12.0 us.
+- Fix: the power-down decks run at the simulator's default tolerance, as the start-up
+  and stress decks always did, with en from the polynomial source. The aborted stress
+  deck then ran to its end in 55 s; with reltol = 1e-4 and abstol = 1e-10 it also did.

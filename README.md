@@ -24,9 +24,9 @@ Q1's collector current is a fixed multiple of a trimmed PTAT current, so gm = Ic
 
 | block | file | contents |
 |---|---|---|
-| ptat_ref | cells/ptat_ref.spice | npn13G2 pair of 4 and 32 instances, rppd, sg13_lv PMOS mirror (l = 4 um), start-up kicker |
-| trim_dac | cells/trim_dac.spice | 48 fixed and 1 to 16 switched PMOS units, sg13_hv switches and cascodes, itest leg set at 1/8 |
-| bias_dist | cells/bias_dist.spice | replica of 4 instances, PMOS source-follower helper with 17.5 pF on its gate and its pull-up, RB of 2.5 kohm, vbn's feed, the 500 ohm vcas resistor from vddl |
+| ptat_ref | cells/ptat_ref.spice | npn13G2 pair of 4 and 32 instances, rppd, sg13_lv PMOS mirror (l = 4 um), start-up kicker, en's sg13_hv inverter pair and the power-down switches, the slow release of the cascode gates (pdc, pdcb) |
+| trim_dac | cells/trim_dac.spice | 48 fixed and 1 to 16 switched PMOS units, sg13_hv switches and cascodes, itest leg set at 1/8, the cascode bias pulled to vdd with its resistor's path opened in power-down |
+| bias_dist | cells/bias_dist.spice | replica of 4 instances, PMOS source-follower helper with 17.5 pF on its gate and its pull-up, RB of 2.5 kohm, vbn's feed, the 500 ohm vcas resistor from vddl, the switch that cuts the pull-up's reference and the clamp of iref in power-down |
 | lna_stage | cells/lna_stage.spice | Q1 (16 instances), Q2 (8 instances), Cbe, the 3.75 pF decoupling of Q2's bases to vddl |
 | ef_buffer | cells/ef_buffer.spice | Q4 (8 instances), sink of 16 instances on vbn with its base decoupling to vsso, 10 ohm series resistor, Cout, and the load's RL and tank MIM, the 20 ohm feed of vddl, the 30 pF decoupling of vddl to vsse and the 15 pF decoupling of vdd to vsso |
 | levels | cells/osalna_core.spice, cells/osalna.spice | the core (the four bias and gain blocks) and the macro (core, buffer, coils, Cin and the estimated loads of the wires from the core's pins) |
@@ -39,6 +39,7 @@ Q1's collector current is a fixed multiple of a trimmed PTAT current, so gm = Ic
 | rfin | in | 50 ohm RF input, DC-blocked inside |
 | rfout | out | 50 ohm RF output, DC-blocked inside |
 | trim0..trim4 | in | trim code, CMOS levels, trim0 the LSB, always driven |
+| en | in | high for on, low for power-down, CMOS levels, always driven |
 | itest | out | 1/8 copy of the trimmed replica current for production test, held at 0.4 V by the tester and open in use |
 | vdd | supply | 1.35 to 1.65 V |
 | vss | ground | the core's ground, also the substrate |
@@ -57,7 +58,8 @@ The core (ptat_ref, trim_dac, bias_dist and lna_stage) is one layout cell, osaln
 - the 4:32 pair is a 6 by 6 array with the four diodes at its centre;
 - the PTAT mirror's fingers alternate in pairs with a dummy at each end, and each of the DAC's 79 iref units sits beside the itest finger of the same leg, in a 27 by 3 array that is point symmetric about leg 0 at its centre, with dummies at every row end;
 - Q1's emitters run on Metal2 to a Metal4 plane under Cbe and on to the e1 pin, while Q1's collectors rise to Q2 on Metal5, so the extraction holds 4.2 fF from e1 to c1 (`signoff extract signoff/core.toml osalna_core` on 2d0b85b);
-- the bottom plate of Q2's base decoupling is vddl and leaves on Metal5 at the right edge, and the vcas resistor stands beside it.
+- the bottom plate of Q2's base decoupling is vddl and leaves on Metal5 at the right edge, and the vcas resistor stands beside it;
+- the power-down devices of the reference (en's inverter pair, the pull-up of vpg, the release of the cascode gates with its 8 by 8 um MIM, and pdcb's inverter) stand in one row under the reference, on a vdd rail of their own, with pd, pdb, pdcb and en on Metal3 tracks along its bottom edge. en enters on the core's left edge between the bias block and the DAC.
 
 ![The drawn core](doc/layout.png)
 
@@ -83,7 +85,7 @@ Every transistor of the macro is drawn and simulated from its extraction. Cin an
 
 | ports | direction | use |
 |---|---|---|
-| trim0..trim4 | INPUT | SIGNAL |
+| trim0..trim4, en | INPUT | SIGNAL |
 | itest, rfout | OUTPUT | SIGNAL |
 | vdd | INOUT | POWER |
 | vss, vsse, vsso | INOUT | GROUND |

@@ -6,7 +6,9 @@ rsource rfin 0 50
 rload rfout 0 50
 
 * Gear integration, since the trapezoidal rule stalled on an npn13G2 during the ramp
-.option method=gear
+* Current tolerance of 100 pA and voltage tolerance of 10 uV, since with the defaults
+* the solver stalled in power-down on the extracted core at ss_cold
+.option method=gear abstol=1e-10 vntol=1e-5
 
 .control
 .include stress_saves.inc

@@ -8,7 +8,9 @@ rsource rfin 0 50
 rload rfout 0 50
 
 * Gear integration, as in the decks with a supply ramp
-.option method=gear
+* Current tolerance of 100 pA and voltage tolerance of 10 uV, since with the defaults
+* the solver stalled in power-down on the extracted core at ss_cold
+.option method=gear abstol=1e-10 vntol=1e-5
 
 .control
 .include draw_check.inc

@@ -322,11 +322,15 @@ Power-down transient stalled at ss_cold on the extracted core
   ss_cold the solver cut its time step to 2.5e-20 s, each time with trouble on the
   branch of a source that drives only gates (en's, then trim4's), so the stress bench's
   transient aborted during the power-down and the wakeup bench had reached 6.6 us after
-  22 minutes (``signoff sim signoff/osalna.toml wakeup stress`` on the tree that became
-  the next commit). A shunt of 1 Tohm on every node (rshunt) did not help. en came from
+  22 minutes (``signoff sim signoff/osalna.toml wakeup stress`` on the circuits of
+  dfd787e). A shunt of 1 Tohm on every node (rshunt) did not help. en came from
   a B source, en = v(vdd, vss) x v(en_ctl), and the same product from a polynomial
   source ran the wakeup deck to 3.2 us in 20 s instead of 4 minutes, but the stress
   deck still aborted at 12.0 us.
-- Fix: the power-down decks run at the simulator's default tolerance, as the start-up
-  and stress decks always did, with en from the polynomial source. The aborted stress
-  deck then ran to its end in 55 s; with reltol = 1e-4 and abstol = 1e-10 it also did.
+- At the default tolerance the stress deck still aborted the same way at ss_cold, at
+  13.1 us with code 31 held, and a largest time step of 5 ns did not help
+  (``signoff sim benches/crossings.toml wakeup stress modes`` on 2582be8, extracted).
+- Fix: the decks that hold en low in a transient run with a current tolerance of 100 pA
+  and a voltage tolerance of 10 uV (abstol and vntol) at the default reltol, with en from
+  the polynomial source. The aborted deck then ran to its end in 50 s. The supply
+  current in power-down is 10 to 30 nA, so 100 pA of tolerance is about 1% of it.

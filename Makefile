@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := rf iref startup helper stress wakeup tid model iip3 package
 
-.PHONY: all gds lef model typical crossings test pytest signoff pending plots layout-plot clean \
+.PHONY: all gds lef model typical crossings modes test pytest signoff pending plots layout-plot clean \
 	model-runs shares curves curves-plot touchstone sweeps sweeps-plot
 
 all: gds lef model
@@ -44,6 +44,12 @@ crossings:
 	signoff sim benches/crossings.toml package_sweep --corner tt --samples 0 -j 1 \
 	  --out build/crossings_package >> build/crossings.txt 2>&1; package=$$?; \
 	cat build/crossings.txt; test $$status -eq 0 -a $$package -eq 0
+
+# Mode changes of en and the code, with the wakeup and stress benches, at the five
+# corners (outside CI, doc/crossings.rst)
+modes:
+	signoff sim benches/crossings.toml wakeup stress modes --corner $(CORNERS5) --samples 0 -j 6 \
+	  --out build/modes
 
 test: pytest signoff pending
 

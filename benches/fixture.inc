@@ -28,10 +28,9 @@ et4 trim4 vss vdd vss {b4}
 
 * ENABLE
 * Driven by the same logic. en_ctl is 1 for on and 0 for power-down; a bench that
-* steps en alters this source to a pwl with 10 ns edges. The product is a polynomial
-* source because as a B source it slowed the power-down transient twelvefold.
+* steps en alters this source to a pwl with 10 ns edges.
 ven_ctl en_ctl 0 dc 1
-een en vss poly(2) vdd vss en_ctl 0 0 0 0 0 1    ; v(vdd,vss) x v(en_ctl)
+ben en vss v=v(vdd,vss)*v(en_ctl)
 
 * TESTER PIN
 * rtest is 1 mohm while the tester holds itest and 1 Gohm when the pin is open.

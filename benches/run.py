@@ -202,7 +202,8 @@ def check_draw(run, figures, name="draw_drift_ppm"):
     """The measurement deck read itest at code 16 again; a different draw gives a different reading.
 
     Another draw moves itest by several percent (the pair alone has 2.75% sigma), while the
-    same draw repeats it to within the solver's tolerance, which was under 10 ppm.
+    same draw repeats it to within the solver's tolerance, which was under 10 ppm at the
+    default tolerances and under 100 ppm in the power-down decks.
     """
     again = figures["itest_check"]
     drift = abs(again / run.reading - 1)

@@ -141,3 +141,69 @@ once are the project row k_package of the sign-off run.
 At the estimates K is 4.92 and S21 16.07 dB. Before the grounds were reworked, vss
 doubled alone took K from 1.59 to 0.82 at tt (the same sweep on the circuits of
 0c81c4e); it now stays above 3.2 for every path alone.
+
+Mode changes
+------------
+
+The bench modes of benches/crossings.toml (``python3 benches/run.py modes``) drives en and
+the code through the changes that a duty-cycled receiver makes, at the five locked
+corners. Each case must end in a clean start, with Q1's current back at the operating
+point of its code.
+
+- pulses: from the operating point, en falls at 2 us and toggles every 1 us for four
+  low and four high pulses, with 10 ns edges. Settling is timed from the last rising
+  edge to Q1's current within 2% of the operating point.
+- ramp: every node starts at 0 V and the supply ramps in 1 us, with en low until
+  0.5 us, halfway up the ramp. Settling is timed from the end of the ramp.
+- code changed in power-down: en falls at 2 us, the transient stops at 5 us, the code
+  moves 8 steps toward the middle of the range, and en rises at 8 us. Settling is timed
+  from en's rising edge to Q1's current at the operating point of the new code.
+
+From ``make modes`` (``signoff sim benches/crossings.toml wakeup stress modes`` at the five corners) on
+207611b, with the core and the buffer drawn and extracted:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 14 14 14 32
+
+   * - corner
+     - code, new code
+     - pulses: settling (us)
+     - ramp: settling (us)
+     - new code: settling (us)
+     - Q1's current at the end against its operating point
+   * - tt
+     - 13, 21
+     - 2.85
+     - 2.88
+     - 2.91
+     - within 0.0013%
+   * - ss_cold
+     - 20, 12
+     - 4.05
+     - 2.06
+     - 4.06
+     - within 0.0014%
+   * - ss_hot
+     - 20, 12
+     - 0.33
+     - 3.73
+     - 0.24
+     - within 0.0008%
+   * - ff_cold
+     - 7, 15
+     - 3.35
+     - 0.99
+     - 3.30
+     - within 0.0019%
+   * - ff_hot
+     - 7, 15
+     - 2.21
+     - 3.30
+     - 2.38
+     - within 0.0006%
+
+Every case started cleanly and settled within the 5 us of the wake-up row. The same run's
+stress bench, which holds en low from 8 to 14 us after the power-up ramp at codes 0, 16
+and 31, put no sg13_lv device above 1.018 V (ff_hot). The deck of the code change stops
+ngspice once on purpose and resumes it, and the bench accepts exactly that one stop.

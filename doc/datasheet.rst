@@ -36,6 +36,9 @@ Pins
    * - trim0 to trim4
      - digital in
      - trim code, trim0 the LSB, driven between vss and vdd at all times
+   * - en
+     - digital in
+     - high for on, low for power-down, driven between vss and vdd at all times
    * - itest
      - analog out
      - 1/8 of the trimmed replica current, held at 0.4 V by the tester, open in use
@@ -187,6 +190,29 @@ I0 is 875 uA, the replica current at 300.15 K. itest carries one eighth of it.
 The S21 shift at five times the base current is not met at ss_hot, where beta is lowest.
 With the load at resonance the follower's input loading, which grows as 1/beta, lands on
 the tank at full weight. Three attempts and the analysis are in doc/failures.rst.
+
+Power-down
+----------
+
+en low stops every current of the macro. It enters the core through an inverter pair of
+sg13_hv devices. In power-down the mirror gate vpg is pulled to vdd, which stops the
+reference, the DAC, the replica and with them Q1, Q2, Q4 and the sink. The kicker is
+held off and its weak pull-up is gated, the helper's pull-up reference is cut, and iref
+is clamped to vss. The hv cascodes' gates go to vdd with the DAC's bias resistor
+opened, so no node is left to leakage and no sg13_lv device sees more than 1.32 V
+however long the power-down lasts. The trim code stays applied throughout.
+
+When en rises, the kicker acts on the zero-current state as it does at power-up, and
+the cascodes' gates are released about 60 ns later through a weak pull-down into a
+0.1 pF MIM. Q1's current returns to its value before the power-down.
+
+RESULT_PD_TABLE
+
+.. image:: wakeup.png
+
+Q1's current over its value before en fell, from en rising, and the supply current over
+the whole run, at the five corners (wakeup runs of the same sign-off run, ``make
+plots``). RESULT_PD_TEXT
 
 S-parameters and noise
 ----------------------
@@ -366,6 +392,30 @@ load at resonance most of the S21 change falls in the rest, where cap_cmim's tol
 moves the tank; Q1's gm carries 0.2 dB of it and RB1 none.
 
 .. include:: shares.rst
+
+Views
+-----
+
+The macro is delivered with these views:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - view
+     - files
+   * - SPICE
+     - cells/*.spice, the blocks, the core and the macro, with the coil models
+   * - GDS
+     - build/gds/osalna_core.gds and build/gds/ef_buffer.gds, from layout/osalna_core.py
+       and layout/ef_buffer.py (``make gds``); no GDS is committed
+   * - LEF
+     - build/lef/osalna_core.lef and build/lef/ef_buffer.lef, from layout/lef.py
+       (``make lef``); en and the trim pins are INPUT, itest and rfout OUTPUT
+   * - small-signal model
+     - model/hbt_ss.va, compiled by OpenVAF to build/model/hbt_ss.osdi (``make model``)
+   * - Touchstone
+     - build/touchstone/osalna_CORNER.s2p for the five corners (``make touchstone``)
 
 Area and layout
 ---------------

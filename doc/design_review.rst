@@ -470,3 +470,48 @@ signoff/buffer.toml on 2d0b85b.
      - k_package at every corner.
      - Met. The least case is every path doubled at the fast corners and vdd and vss
        halved with vsse and vsso doubled at the others.
+
+Review of the power-down plan
+-----------------------------
+
+The plan for the power-down mode was read against the circuit of 9520c37 before the
+mode was designed (J4 and J5). The outcome is from ``signoff run signoff/osalna.toml``
+on 207611b, with the core drawn again with the power-down devices and extracted, unless
+the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 28 22 18 20
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+     - outcome
+   * - J4
+     - high
+     - With en low, vpg at vdd and the DAC's cascode bias vc at 0 V, only leakage would
+       set the DAC's sums, iref, the mirror's drain m1d and the kicker's sense node. The
+       switched legs could see about 1.45 V from drain to source, or iref's 17.5 pF
+       could charge toward vdd and leave the helper's gate near 1.65 V over a drain at
+       0 V. A transient from the powered state ends long before either.
+     - In power-down the hv cascodes' gates go to vdd (pdc for the mirror's and the
+       sense copy's cascodes, vc pulled up by xvcu), xrc's path to vss is opened by
+       xrcs, the pull-up's reference is cut by xrps, and iref is clamped to vss by
+       xicl. The cascode gates are released slowly after en rises, so the kick lifts
+       the lv drains first (doc/failures.rst).
+     - The stress bench: an operating point with en low at 1.65 V at every corner,
+       failed if it fell back to a transient, and a transient with en low from 8 to
+       14 us after the power-up ramp at codes 0, 16 and 31.
+     - Met. RESULT_J4
+   * - J5
+     - medium
+     - The start-up figure is iref to 5% of its PTAT target from the end of the ramp,
+       while wake-up asks Q1's current to 2% of its value before en fell, so the two
+       could not be compared and wake-up at ss_hot was estimated near its 5 us budget.
+     - The startup bench also prints Q1's current to 2% of its final value from the end
+       of the ramp (q1_settle_us), beside its locked figure. The release of the cascode
+       gates was sized on wake-up as well as on lv stress (doc/failures.rst).
+     - wakeup at every corner; startup prints q1_settle_us.
+     - Met. RESULT_J5

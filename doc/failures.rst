@@ -323,14 +323,16 @@ Power-down transient stalled at ss_cold on the extracted core
   branch of a source that drives only gates (en's, then trim4's), so the stress bench's
   transient aborted during the power-down and the wakeup bench had reached 6.6 us after
   22 minutes (``signoff sim signoff/osalna.toml wakeup stress`` on the circuits of
-  dfd787e). A shunt of 1 Tohm on every node (rshunt) did not help. en came from
-  a B source, en = v(vdd, vss) x v(en_ctl), and the same product from a polynomial
-  source ran the wakeup deck to 3.2 us in 20 s instead of 4 minutes, but the stress
-  deck still aborted at 12.0 us.
-- At the default tolerance the stress deck still aborted the same way at ss_cold, at
-  13.1 us with code 31 held, and a largest time step of 5 ns did not help
-  (``signoff sim benches/crossings.toml wakeup stress modes`` on 2582be8, extracted).
+  dfd787e). A shunt of 1 Tohm on every node (rshunt) did not help. At the default
+  tolerance the stress deck still aborted the same way at 13.1 us with code 31 held,
+  and a largest time step of 5 ns did not help (``signoff sim
+  benches/crossings.toml wakeup stress modes`` on 2582be8, extracted).
 - Fix: the decks that hold en low in a transient run with a current tolerance of 100 pA
-  and a voltage tolerance of 10 uV (abstol and vntol) at the default reltol, with en from
-  the polynomial source. The aborted deck then ran to its end in 50 s. The supply
-  current in power-down is 10 to 30 nA, so 100 pA of tolerance is about 1% of it.
+  and a voltage tolerance of 10 uV (abstol and vntol) at the default reltol. The
+  aborted deck then ran to its end in 34 s, and the wakeup deck at ss_cold in 64 s.
+  The supply current in power-down is 10 to 30 nA, so 100 pA of tolerance is about 1%
+  of it.
+- Taking en from a polynomial source instead of the B source, which had sped up the
+  wakeup deck at reltol = 1e-4, made the iref bench's supply sweep fail to converge at
+  -40 C in mismatch sample 5 at tt (``signoff run signoff/osalna.toml`` on 207611b),
+  so en stays a B source. The same deck with the B source ran to its end in 36 s.

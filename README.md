@@ -136,9 +136,11 @@ model/hbt_ss.va is a hybrid-pi (gm, r_pi, RB, C_pi, C_mu, ro) with the shot nois
 
 The project needs `signoff`, the sign-off command installed on the project's machines. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list in signoff/pending, which CI prints. signoff/osalna.toml ends in SIGNOFF OPEN while tid_s21 stands there.
 
-There are three configurations. signoff/osalna.toml includes the locked corners and rows in signoff/osalna.limits.toml and gives the drawn core and the drawn buffer their layouts. It lists the core's four blocks with their schematics only, so every bench simulates the flat extractions of both cells, wires inside them included. It adds the project rows for Q1's current, the base-current test, the package box and the rejection below the band, and the two circuit faults, which patch a cell and its layout script alike so that LVS still matches and the rows judge the slip. signoff/core.toml (kind analog) runs DRC, LVS, extraction and the LEF check of the core at tt, ss_cold and ff_hot, one row on the core alone from benches/core.sp, and the layout fault (a missing via), which LVS must catch. signoff/buffer.toml (kind analog) runs DRC, LVS, extraction and the LEF check of the drawn buffer at the same corners, with one row on the buffer alone from benches/buffer.sp, which is the gain from c2 to rfout at 5.8 GHz into 50 ohm with the sink biased from a replica as in the macro.
+There are three configurations. signoff/osalna.toml includes the locked corners and rows in signoff/osalna.limits.toml and gives the drawn core and the drawn buffer their layouts. It lists the core's four blocks with their schematics only, so every bench simulates the flat extractions of both cells, wires inside them included. It adds the project rows for Q1's current, the base-current test, the package box, the rejection below the band and the power-down mode (off current at every corner and at tt, wake-up time, Q1's current after wake-up), and the three circuit faults, which patch a cell and its layout script alike so that LVS still matches and the rows judge the slip: a PTAT resistor of half its width (row startup), Cbe's size (row s11) and the kicker held off after en rises (row wakeup). signoff/core.toml (kind analog) runs DRC, LVS, extraction and the LEF check of the core at tt, ss_cold and ff_hot, one row on the core alone from benches/core.sp, and the layout fault (a missing via), which LVS must catch. signoff/buffer.toml (kind analog) runs DRC, LVS, extraction and the LEF check of the drawn buffer at the same corners, with one row on the buffer alone from benches/buffer.sp, which is the gain from c2 to rfout at 5.8 GHz into 50 ohm with the sink biased from a replica as in the macro.
 
 Each bench of osalna.toml is a command (`python3 benches/run.py BENCH`) that reads itest at code 16 in one ngspice run, computes the code with the production trim routine, then runs the bench's plain decks on that code and shows, by reading itest at code 16 again, that both runs saw the same mismatch draw. A reading outside the trim range applies the nearest end code and prints `trim_reject = 1`. A bench exits non-zero only when a simulation fails. The benches find Q1 and the replica in the extracted netlist by their nets (base on b1, collector on iref), and the helper bench breaks the loop in its own copy of that netlist at every finger's gate of the helper.
+
+The wakeup bench steps en down at 2 us and up at 12 us with 10 ns edges. It prints the supply current in power-down as the mean of the last 1 us before en rises (off_current_ua) and at the operating point with en low (off_current_lasting_ua), the turn-off time to 1% of Q1's current, the wake-up time from en's rising edge until Q1's current stays within 2% of its value before en fell (wakeup_us), and Q1's current at the end against that value. The stress bench adds an operating point with en low at 1.65 V, which fails if ngspice fell back to a transient, and holds en low from 8 to 14 us in each of its transients. The startup bench prints Q1's current to 2% of its final value from the end of the ramp (q1_settle_us) beside its locked figure.
 
 The package bench runs sixteen sp analyses in one ngspice run, altering the package elements between them, so that each of the vdd path (its inductance and resistance together), vss, vsse and vsso sits at half or twice its estimate in every combination. It prints k_package, the least Rollett K from 0.5 to 20 GHz over the sixteen cases, with the case and frequency where it falls, and writes every case's least K and S21 to package_box.txt in its run folder. The rf bench also prints rejection_db, S21 at 5.8 GHz less the greatest S21 from 0.5 to 2.5 GHz.
 
@@ -159,6 +161,10 @@ Run the typical-corner benches side by side and write their table (build/signoff
 Run each block's shortest bench at the crossings of the ranges, then each package path alone from half to twice its estimate at tt (outside CI, recorded in doc/crossings.rst):
 
     make crossings
+
+Run the mode changes of en and the code (en toggled with 1 us pulses, en rising during a 1 us supply ramp, a code changed while powered down) with the wakeup and stress benches at the five corners (outside CI, recorded in doc/crossings.rst):
+
+    make modes
 
 Record the longer runs outside CI: the datasheet's curves, the Touchstone files, the model's shares, and the linearity and base-current sweeps (doc/curves.rst, doc/shares.rst, doc/sweeps.rst):
 

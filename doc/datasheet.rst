@@ -187,6 +187,14 @@ extracted core and buffer.
 
 I0 is 875 uA, the replica current at 300.15 K. itest carries one eighth of it.
 
+The table is from the circuits before the power-down mode. The sign-off run on 4868312,
+with the power-down devices drawn and extracted, repeats its other figures within
+0.05 dB except these: S21 over the mismatch samples 14.52 dB, least K 4.84 and K over the
+package box 1.84, and the reference current after trim, which is missed in 3 of 120 mismatch samples (21.84%
+at tt sample 26, 1.65 V and -40 C). In exactly those samples the supply sweep began
+from an operating point that had fallen back to a transient. The row stands in
+signoff/pending and the case in doc/failures.rst.
+
 The S21 shift at five times the base current is not met at ss_hot, where beta is lowest.
 With the load at resonance the follower's input loading, which grows as 1/beta, lands on
 the tank at full weight. Three attempts and the analysis are in doc/failures.rst.
@@ -206,13 +214,68 @@ When en rises, the kicker acts on the zero-current state as it does at power-up,
 the cascodes' gates are released about 60 ns later through a weak pull-down into a
 0.1 pF MIM. Q1's current returns to its value before the power-down.
 
-RESULT_PD_TABLE
+From ``signoff run signoff/osalna.toml`` on 4868312 (wakeup bench, core and buffer
+extracted, after trim). en falls at 2 us and rises at 12 us with 10 ns edges. The off
+current at the end of 10 us is the mean of the supply current over the last 1 us
+before en rises, and it is still falling there, so the operating point with en low,
+which that transient approaches, is given beside it. Turn-off is the time from en's
+falling edge to Q1's current below 1% of its value, and wake-up the time from en's rising
+edge until Q1's current stays within 2% of its value before en fell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 17 17 14 14 26
+
+   * - corner
+     - off current, end of 10 us (nA)
+     - off current, operating point (nA)
+     - turn-off (ns)
+     - wake-up (us)
+     - Q1's current after wake-up against before
+   * - tt
+     - 15.0
+     - 0.94
+     - 35
+     - 2.88
+     - 0.0002%
+   * - ss_cold
+     - 13.2
+     - 0.52
+     - 44
+     - 4.02
+     - 0.0005%
+   * - ss_hot
+     - 21.2
+     - 2.41
+     - 62
+     - 0.69
+     - 0.0003%
+   * - ff_cold
+     - 11.0
+     - 0.78
+     - 18
+     - 3.37
+     - 0.0003%
+   * - ff_hot
+     - 28.2
+     - 12.75
+     - 29
+     - 2.30
+     - 0.0005%
+
+The rows off_current (at most 10 uA at every corner), off_current_typical (at most 1 uA
+at tt) and wakeup (at most 5 us at every corner) are met. With en low at 1.65 V the
+largest sg13_lv terminal voltage in the operating point is below 0.15 V at every corner,
+and across en's edges the stress bench reads at most 1.022 V (ff_hot).
 
 .. image:: wakeup.png
 
 Q1's current over its value before en fell, from en rising, and the supply current over
 the whole run, at the five corners (wakeup runs of the same sign-off run, ``make
-plots``). RESULT_PD_TEXT
+plots``). Q1's current overshoots on waking, most at the cold
+corners (1.9 times at ss_cold and 2.35 times at ff_cold, for under a microsecond),
+because the kick pulls vpg below its settled value before the sense copy holds the
+kicker off.
 
 S-parameters and noise
 ----------------------
@@ -233,7 +296,7 @@ in-band figure), at 5.3 GHz at the slow corners and at 5.8 GHz at the fast ones.
 
 ``make touchstone`` writes the macro's S-parameters at each corner to
 build/touchstone/osalna_CORNER.s2p (0.5 to 20 GHz, 391 points, extracted cells) for
-integrators. It was not run on these circuits.
+integrators. It was not run on the circuits of the power-down mode.
 
 Reference current and trim
 --------------------------

@@ -504,7 +504,9 @@ the row says otherwise.
      - The stress bench: an operating point with en low at 1.65 V at every corner,
        failed if it fell back to a transient, and a transient with en low from 8 to
        14 us after the power-up ramp at codes 0, 16 and 31.
-     - Met. RESULT_J4
+     - Met. The largest sg13_lv voltage is 1.022 V at ff_hot across en's edges and
+       at most 0.142 V (ss_cold) in the operating point with en low, which converged
+       at every corner.
    * - J5
      - medium
      - The start-up figure is iref to 5% of its PTAT target from the end of the ramp,
@@ -514,4 +516,6 @@ the row says otherwise.
        of the ramp (q1_settle_us), beside its locked figure. The release of the cascode
        gates was sized on wake-up as well as on lv stress (doc/failures.rst).
      - wakeup at every corner; startup prints q1_settle_us.
-     - Met. RESULT_J5
+     - Met. Wake-up is 0.69 to 4.02 us (ss_cold), against Q1's settling after the
+       1 us ramp of 2.09 to 3.90 us (ss_hot) beside the locked 1.39 to 3.40 us. The
+       mode changes settle within 4.06 us (doc/crossings.rst).

@@ -336,3 +336,22 @@ Power-down transient stalled at ss_cold on the extracted core
   wakeup deck at reltol = 1e-4, made the iref bench's supply sweep fail to converge at
   -40 C in mismatch sample 5 at tt (``signoff run signoff/osalna.toml`` on 207611b),
   so en stays a B source. The same deck with the B source ran to its end in 36 s.
+
+Reference sweep off target in three mismatch samples
+----------------------------------------------------
+
+- Symptom: in the sign-off run on 4868312 (extracted core with the power-down devices)
+  the reference current after trim is 21.84% above target at tt sample 26 (1.65 V,
+  -40 C), 19.0% at ss_cold sample 34 and 12.6% at ff_hot sample 8, against 5%. Every
+  other sample is within 2.9%.
+- What is known: in exactly those three samples, and in no other, the first operating
+  point of the iref bench's supply sweep failed gmin and source stepping, with singular
+  matrices reported on the internal nets of the pull-up reference's resistor chain,
+  which now ends in xrps, and ngspice fell back to a transient. The sweep then reads
+  677 and 683 uA at 1.35 and 1.5 V and 828 uA at 1.65 V at -40 C in sample 26, while a
+  fresh operating point at 1.65 V and -40 C reads 687 uA, 1% from target. At the high
+  point vc and vpg's gate drive are 21% and 23 mV up, and the PTAT pair's base node 4.8
+  mV up. Without noopiter the same deck reads further from target.
+- Open: whether the high point is a second equilibrium of the circuit or of the
+  solver is not decided. No fix is tried yet, and the row stands in signoff/pending.
+

@@ -31,7 +31,7 @@ def main(argv):
 
     # WAKE-UP
     current.set_xlim(-0.5, 6.0)
-    current.set_ylim(-0.05, 1.4)
+    current.set_ylim(-0.05, 2.6)
     current.axhspan(0.98, 1.02, color="0.85")
     current.axvline(5.0, color="k", linewidth=0.8, linestyle="--")
     current.set_title("Q1's current over its value before en fell")

@@ -93,11 +93,26 @@ def _read_log(path):
         raise TrimError(f"cannot read log {path}: {error.strerror}") from None
 
 
+USAGE = """usage: python3 -m osalna.trim READING|LOGFILE
+
+READING is itest at code 16 in amperes (114e-6 for 114 uA), read at 27 C and 1.5 V
+with the pin held at 0.4 V. LOGFILE is an ngspice log with an itest_code16 line.
+Prints the code and trim_reject. Exit status: 0 trimmed, 1 rejected (the reading
+lies outside the trim range and the nearest end code is printed), 2 reading refused."""
+
+EXIT_TRIMMED = 0
+EXIT_REJECTED = 1
+EXIT_REFUSED = 2
+
+
 def main(argv=None):
     args = sys.argv[1:] if argv is None else argv
+    if len(args) == 1 and args[0] in ("-h", "--help"):
+        print(USAGE)
+        return EXIT_TRIMMED
     if len(args) != 1:
-        print("usage: python3 -m osalna.trim READING|LOGFILE", file=sys.stderr)
-        return 2
+        print(USAGE, file=sys.stderr)
+        return EXIT_REFUSED
 
     argument = args[0]
     try:
@@ -107,12 +122,11 @@ def main(argv=None):
             result = trim_code(argument)
     except TrimError as error:
         print(f"trim error: {error}", file=sys.stderr)
-        return 2
+        return EXIT_REFUSED
 
     print(f"code = {result.code}")
     print(f"trim_reject = {int(result.reject)}")
-    return 0
-
+    return EXIT_REJECTED if result.reject else EXIT_TRIMMED
 
 if __name__ == "__main__":
     sys.exit(main())

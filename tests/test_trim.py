@@ -115,7 +115,7 @@ def run_cli(*args):
 
 def test_cli_prints_code_and_reject():
     done = run_cli(repr(itest_for(0.80)))
-    assert done.returncode == 0
+    assert done.returncode == 1
     assert done.stdout.split("\n")[:2] == ["code = 31", "trim_reject = 1"]
 
     done = run_cli(str(CASES / "itest_code16_log.txt"))
@@ -128,3 +128,30 @@ def test_cli_fails_with_exit_2(args):
     done = run_cli(*args)
     assert done.returncode == 2
     assert "code =" not in done.stdout
+
+
+def test_cli_trims_a_production_reading():
+    done = run_cli("114e-6")
+    assert done.returncode == 0
+    assert done.stdout.split("\n")[:2] == ["code = 13", "trim_reject = 0"]
+
+
+def test_cli_rejects_microamperes_typed_as_amperes():
+    done = run_cli("114")
+    assert done.returncode == 1
+    assert done.stdout.split("\n")[:2] == ["code = 0", "trim_reject = 1"]
+
+
+@pytest.mark.parametrize("flag", ["--help", "-h"])
+def test_cli_help_gives_the_unit(flag):
+    done = run_cli(flag)
+    assert done.returncode == 0
+    assert done.stdout.startswith("usage: python3 -m osalna.trim")
+    assert "amperes" in done.stdout and "Exit status" in done.stdout
+    assert "code =" not in done.stdout
+
+
+def test_cli_exit_statuses_differ():
+    statuses = {run_cli(reading).returncode for reading in ("114e-6", "114", "nan")}
+    assert statuses == {0, 1, 2}
+

@@ -146,7 +146,7 @@ The package bench runs sixteen sp analyses in one ngspice run, altering the pack
 
 ## Production trim
 
-The tester applies code 16 and reads itest at 27 C and 1.5 V with the pin held at 0.4 V. `osalna.trim.trim_code` returns round(64 I0 / (8 Imeas) - 48), rounding half away from zero, with I0 = 875 uA, the replica current at 300.15 K. It raises `TrimError` on a missing, empty, non-numeric or non-finite reading, and flags a code outside 0 to 31 as a reject. From the command line: `python3 -m osalna.trim READING`.
+The tester applies code 16 and reads itest at 27 C and 1.5 V with the pin held at 0.4 V. `osalna.trim.trim_code` returns round(64 I0 / (8 Imeas) - 48), rounding half away from zero, with I0 = 875 uA, the replica current at 300.15 K. It raises `TrimError` on a missing, empty, non-numeric or non-finite reading, and flags a code outside 0 to 31 as a reject. From the command line, `python3 -m osalna.trim READING` takes the reading in amperes (114e-6 for 114 uA) or an ngspice log with an itest_code16 line, prints the code and trim_reject, and exits 0 for a trimmed part, 1 for a reject (with the nearest end code printed) and 2 for a refused reading, so a test program can bin by the exit status. `--help` prints the usage with the reading's unit.
 
 ## Commands
 

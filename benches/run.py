@@ -481,8 +481,8 @@ def bench_modes(run):
     reference = run.deck("q1_op")["q1_ma"] * 1e-3
     emit("q1_op_ma", reference * 1e3)
 
-    def judge(case, start_us, stop_us, target):
-        wave = rising(run.data("modes.txt", 3))
+    def judge(case, start_us, stop_us, target, record="modes.txt"):
+        wave = rising(run.data(record, 3))
         time, iq1 = wave[:, 0], wave[:, 1]
         if time[-1] < stop_us * 1e-6 * (1 - 1e-6):
             raise SimulationError(f"{case}: the record ends at {time[-1]:g} s, before {stop_us} us")
@@ -493,9 +493,9 @@ def bench_modes(run):
     edges = [EN_FALL_US + k * MODE_PULSE_US for k in range(2 * MODE_PULSES)]
     (run.folder / "en_edges.inc").write_text(en_edges(edges) + "\n")
     stop = edges[-1] + EN_WAKE_WINDOW_US
-    figures = run.deck("modes_pulses", tstop=f"{stop}u")
+    figures = run.deck("wakeup", tag="modes_pulses", tstop=f"{stop}u")
     check_draw(run, figures)
-    judge("pulses", edges[-1] + EN_EDGE_US / 2, stop, reference)
+    judge("pulses", edges[-1] + EN_EDGE_US / 2, stop, reference, record="wakeup.txt")
 
     # Ramp
     (run.folder / "en_edges.inc").write_text(en_edges([MODE_EN_RISE_US], start_high=False) + "\n")

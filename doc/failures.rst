@@ -355,3 +355,13 @@ Reference sweep off target in three mismatch samples
 - Open: whether the high point is a second equilibrium of the circuit or of the
   solver is not decided. No fix is tried yet, and the row stands in signoff/pending.
 
+
+Thick-oxide spacing at the kicker's hold-off
+--------------------------------------------
+
+- Cause: in the first placement of xmkh beside xmn2 in layout/ptat_ref.py, the two
+  devices' thick-oxide (TGO) shapes would have been 0.58 um apart against the 0.86 um of
+  TGO.e. It was found while the row was planned, before any DRC run.
+- Fix: xmkh sits at x = 22.4 um in the block, 0.98 um from xmn2, and pd's Metal3 line
+  runs over its gate. DRC is clean (``signoff run signoff/core.toml`` in the fresh-clone
+  CI run of 18ab27f).

@@ -3,13 +3,11 @@ import concurrent.futures
 import pathlib
 import sys
 
-BENCHES = pathlib.Path(__file__).resolve().parent
-sys.path.insert(0, str(BENCHES))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 import numpy as np  # noqa: E402
 
-import run  # noqa: E402
-from osalna import rf  # noqa: E402
+from osalna import bench, rf  # noqa: E402
 
 LEVELS_DBM = np.arange(-40.0, 0.0 + 1e-9, 2.5)
 SPACING_HZ = 100e6
@@ -28,8 +26,8 @@ def level_name(level):
 # LINEARITY
 
 def two_tone(context, level):
-    f1, f2 = run.F0_HZ - SPACING_HZ / 2, run.F0_HZ + SPACING_HZ / 2
-    amplitude = run.source_emf(level)
+    f1, f2 = bench.F0_HZ - SPACING_HZ / 2, bench.F0_HZ + SPACING_HZ / 2
+    amplitude = bench.source_emf(level)
     tag = f"two_tone_{level_name(level)}dbm"
     figures = context.deck("iip3", tag=tag, replace={"output.txt": f"{tag}.txt"},
                            amp1=amplitude, amp2=amplitude, f1=f1, f2=f2,
@@ -46,16 +44,16 @@ def single_tone(context, level):
     # 5 ns to settle from the operating point, then a 5 ns record on a 200 MHz grid
     tag = f"tone_{level_name(level)}dbm"
     figures = context.deck("iip3", tag=tag, replace={"output.txt": f"{tag}.txt"},
-                           amp1=run.source_emf(level), amp2=0, f1=run.F0_HZ, f2=run.F0_HZ, tstop="10n")
+                           amp1=bench.source_emf(level), amp2=0, f1=bench.F0_HZ, f2=bench.F0_HZ, tstop="10n")
     wave = context.data(f"{tag}.txt", 2)
     freq, spectrum = rf.spectrum(wave[:, 0], wave[:, 1], TONE_RESOLUTION_HZ)
-    pout = rf.dbm_from_vpeak(rf.tone_amplitude(freq, spectrum, run.F0_HZ))
+    pout = rf.dbm_from_vpeak(rf.tone_amplitude(freq, spectrum, bench.F0_HZ))
     return figures, {"pout": pout}
 
 
 def bench_linearity(context, *chosen):
     levels = np.array(sorted(float(level) for level in chosen)) if chosen else LEVELS_DBM
-    run.trim_sample(context)
+    bench.trim_sample(context)
 
     # The two-tone runs are the longest, so they are queued first.
     jobs = [(two_tone, level) for level in levels] + [(single_tone, level) for level in levels]
@@ -66,7 +64,7 @@ def bench_linearity(context, *chosen):
             key = futures[future]
             try:
                 results[key] = future.result()
-            except (run.SimulationError, ValueError, KeyError, OSError) as failure:
+            except (bench.SimulationError, ValueError, KeyError, OSError) as failure:
                 failures.append(f"{key[0]} at {key[1]:g} dBm: {failure}")
 
     tones = []
@@ -77,56 +75,56 @@ def bench_linearity(context, *chosen):
                 continue
             figures, values = results.pop((job, level))
             try:
-                run.check_draw(context, figures, f"draw_drift_{job}_{name}dbm_ppm")
-            except run.SimulationError as failure:
+                bench.check_draw(context, figures, f"draw_drift_{job}_{name}dbm_ppm")
+            except bench.SimulationError as failure:
                 failures.append(f"{job} at {level:g} dBm: {failure}")
                 continue
             if job == "single_tone":
-                run.emit(f"pout_{name}dbm_dbm", values["pout"])
-                run.emit(f"gain_{name}dbm_db", values["pout"] - level)
+                bench.emit(f"pout_{name}dbm_dbm", values["pout"])
+                bench.emit(f"gain_{name}dbm_db", values["pout"] - level)
                 tones.append((level, values["pout"]))
             else:
-                run.emit(f"im3_{name}dbm_dbm", values["im3"])
-                run.emit(f"iip3_{name}dbm_dbm", values["iip3"])
+                bench.emit(f"im3_{name}dbm_dbm", values["im3"])
+                bench.emit(f"iip3_{name}dbm_dbm", values["iip3"])
 
     # P1DB
     # A missing level would move the crossing, so P1dB is only given from the whole sweep.
     if len(tones) == len(levels) > 3:
         inputs, pout = (np.array(column) for column in zip(*tones))
         p1db = rf.p1db_dbm(inputs, pout)
-        run.emit("gain_small_signal_db", float(np.mean(pout[:3] - inputs[:3])))
-        run.emit("p1db_dbm", p1db)
-        run.emit("op1db_dbm", float(np.interp(p1db, inputs, pout)))
+        bench.emit("gain_small_signal_db", float(np.mean(pout[:3] - inputs[:3])))
+        bench.emit("p1db_dbm", p1db)
+        bench.emit("op1db_dbm", float(np.interp(p1db, inputs, pout)))
 
     if failures:
-        raise run.SimulationError("; ".join(failures))
+        raise bench.SimulationError("; ".join(failures))
 
 
 # BASE CURRENT
 
 def bench_base_current(context):
-    run.trim_sample(context)
-    ibei = run.corner_ibei(context)
+    bench.trim_sample(context)
+    ibei = bench.corner_ibei(context)
     print(f"ibei_corner = {ibei:g}")
 
-    q1, _ = run.core_transistors(context.netlist_text, context.extracted)
+    q1, _ = bench.core_transistors(context.netlist_text, context.extracted)
     vectors = [f"@q.xdut.xcore.{path}.qnpn13g2[ib]" for path in q1]
     (context.folder / "base_probes.inc").write_text(f"let ibq1 = {' + '.join(vectors)}\n")
 
     figures = context.deck("base_current", ibei_corner=ibei)
-    run.check_draw(context, figures)
+    bench.check_draw(context, figures)
     current, s21, beta = ({factor: figures[f"{name}_x{factor}"] for factor in FACTORS}
                           for name in ("iq1", "s21_db", "beta"))
     for factor in FACTORS:
-        run.emit(f"iq1_x{factor}_ma", current[factor] * 1e3)
-        run.emit(f"beta_x{factor}", beta[factor])
-        run.emit(f"s21_x{factor}_db", s21[factor])
-        run.emit(f"current_shift_x{factor}_pct", (current[factor] / current[1] - 1) * 100)
-        run.emit(f"s21_shift_x{factor}_db", s21[factor] - s21[1])
+        bench.emit(f"iq1_x{factor}_ma", current[factor] * 1e3)
+        bench.emit(f"beta_x{factor}", beta[factor])
+        bench.emit(f"s21_x{factor}_db", s21[factor])
+        bench.emit(f"current_shift_x{factor}_pct", (current[factor] / current[1] - 1) * 100)
+        bench.emit(f"s21_shift_x{factor}_db", s21[factor] - s21[1])
 
     # A vbic_ibei that did not reach the models would pass as a perfect result.
     if beta[1] / beta[FACTORS[-1]] < FACTORS[-1] / 2:
-        raise run.SimulationError(f"Q1's beta fell only from {beta[1]:.4g} to {beta[FACTORS[-1]]:.4g}")
+        raise bench.SimulationError(f"Q1's beta fell only from {beta[1]:.4g} to {beta[FACTORS[-1]]:.4g}")
 
 
 BENCH = {
@@ -136,4 +134,4 @@ BENCH = {
 
 
 if __name__ == "__main__":
-    sys.exit(run.dispatch(BENCH, sys.argv, "sweeps.py", extra=("linearity",)))
+    sys.exit(bench.dispatch(BENCH, sys.argv, "sweeps.py", extra=("linearity",)))

@@ -145,7 +145,7 @@ doubled alone took K from 1.59 to 0.82 at tt (the same sweep on the circuits of
 Mode changes
 ------------
 
-The bench modes of benches/crossings.toml (``python3 benches/run.py modes``) drives en and
+The bench modes of benches/crossings.toml (``python3 benches/modes.py``) drives en and
 the code through the changes that a duty-cycled receiver makes, at the five locked
 corners. Each case must end in a clean start, with Q1's current back at the operating
 point of its code.

@@ -1,12 +1,7 @@
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-
-import run  # noqa: E402
+from osalna import bench
 
 
 def points(line):
@@ -17,33 +12,33 @@ def points(line):
 
 
 def test_one_pulse_low_has_10_ns_edges():
-    pwl = points(run.en_edges([2.0, 12.0]))
+    pwl = points(bench.en_edges([2.0, 12.0]))
     expected = [[0, 1], [2e-6, 1], [2.01e-6, 0], [12e-6, 0], [12.01e-6, 1]]
     assert pwl == pytest.approx(np.array(expected))
 
 
 def test_levels_alternate_and_end_where_the_last_edge_leaves():
-    pwl = points(run.en_edges([1.0, 2.0, 3.0]))
+    pwl = points(bench.en_edges([1.0, 2.0, 3.0]))
     assert pwl[0].tolist() == [0, 1]
     assert pwl[-1, 1] == 0
     edges = pwl[1:].reshape(-1, 2, 2)
     for before, after in edges:
-        assert after[0] - before[0] == pytest.approx(run.EN_EDGE_US * 1e-6)
+        assert after[0] - before[0] == pytest.approx(bench.EN_EDGE_US * 1e-6)
         assert after[1] == 1 - before[1]
 
 
 def test_start_low():
-    pwl = points(run.en_edges([5.0], start_high=False))
+    pwl = points(bench.en_edges([5.0], start_high=False))
     assert pwl[:, 1].tolist() == [0, 0, 1]
 
 
 def test_times_rise():
-    pwl = points(run.en_edges([2.0, 12.0, 13.0, 14.0]))
+    pwl = points(bench.en_edges([2.0, 12.0, 13.0, 14.0]))
     assert np.all(np.diff(pwl[:, 0]) > 0)
 
 
 def test_rising_drops_repeated_times_only():
     wave = np.array([[0.0, 1.0], [1e-6, 2.0], [1e-6, 3.0], [1e-6, 4.0], [2e-6, 5.0]])
-    kept = run.rising(wave)
+    kept = bench.rising(wave)
     assert kept[:, 0].tolist() == [0.0, 1e-6, 2e-6]
     assert kept[:, 1].tolist() == [1.0, 2.0, 5.0]

@@ -130,7 +130,7 @@ The plot is made by `make plots` (doc/plots.py) from the rf runs of the same sig
 
 ## Small-signal model
 
-model/hbt_ss.va is a hybrid-pi (gm, r_pi, RB, C_pi, C_mu, ro) with the shot noise of the base and collector currents and the thermal noise of RB. `make all` compiles it with OpenVAF into build/model/hbt_ss.osdi. The model bench (`python3 benches/run.py model`) trims, reads the operating points of Q1, Q2, Q4 and the buffer's sink Q5, simulates one npn13G2 at each bias as a common-emitter two-port, writes it as Touchstone and extracts the parameters with `osalna.extract` (RB = Re(Z11 - Z12), C_pi and C_mu from the Y-parameters at 5.8 GHz once RB is removed, gm, r_pi and ro at 500 MHz). Four hbt_ss instances then run in the macro's passive network, built by `osalna.model` from the same block files, with the extracted capacitance of the core at b1, e1, c1 and c2 and of the buffer at c2, the follower's emitter and the output. The sink became the fourth instance when its base decoupling returned on vss and gave it a negative output conductance; with that decoupling on vsso it is kept as an instance. In the sign-off run the model's S21 is within 0.07 to 0.30 dB of the transistors' and its NF within 0.14 dB. With the cbe_size fault applied to a copy of eba8cf8, the model bench read the model's S21 1.71 dB higher at tt, against 1.75 dB for the transistors.
+model/hbt_ss.va is a hybrid-pi (gm, r_pi, RB, C_pi, C_mu, ro) with the shot noise of the base and collector currents and the thermal noise of RB. `make all` compiles it with OpenVAF into build/model/hbt_ss.osdi. The model bench (`python3 benches/model.py`) trims, reads the operating points of Q1, Q2, Q4 and the buffer's sink Q5, simulates one npn13G2 at each bias as a common-emitter two-port, writes it as Touchstone and extracts the parameters with `osalna.extract` (RB = Re(Z11 - Z12), C_pi and C_mu from the Y-parameters at 5.8 GHz once RB is removed, gm, r_pi and ro at 500 MHz). Four hbt_ss instances then run in the macro's passive network, built by `osalna.model` from the same block files, with the extracted capacitance of the core at b1, e1, c1 and c2 and of the buffer at c2, the follower's emitter and the output. The sink became the fourth instance when its base decoupling returned on vss and gave it a negative output conductance; with that decoupling on vsso it is kept as an instance. In the sign-off run the model's S21 is within 0.07 to 0.30 dB of the transistors' and its NF within 0.14 dB. With the cbe_size fault applied to a copy of eba8cf8, the model bench read the model's S21 1.71 dB higher at tt, against 1.75 dB for the transistors.
 
 `make shares` runs the model bench at the five corners and writes doc/shares.rst, the Shapley shares of Q1's gm, RB and C_pi and the rest in every corner-to-corner change of S21 and NF (`osalna.shares`). The shares' tests use device figures from "Simple Modeling and Analysis of Total-Ionizing-Dose Effects on Radio-Frequency Low-Noise Amplifier" (Kim et al., 2024), Section 4, Table 3, typed into tests/fixtures/tid_table3.toml.
 
@@ -140,7 +140,7 @@ The project needs `signoff`, the sign-off command installed on the project's mac
 
 There are three configurations. signoff/osalna.toml includes the locked corners and rows in signoff/osalna.limits.toml and gives the drawn core and the drawn buffer their layouts. It lists the core's four blocks with their schematics only, so every bench simulates the flat extractions of both cells, wires inside them included. It adds the project rows for Q1's current, the base-current test, the package box, the rejection below the band and the power-down mode (off current at every corner and at tt, wake-up time, Q1's current after wake-up), and the three circuit faults, which patch a cell and its layout script alike so that LVS still matches and the rows judge the slip: a PTAT resistor of half its width (row startup), Cbe's size (row s11) and the kicker held off after en rises (row wakeup). signoff/core.toml (kind analog) runs DRC, LVS, extraction and the LEF check of the core at tt, ss_cold and ff_hot, one row on the core alone from benches/core.sp, and the layout fault (a missing via), which LVS must catch. signoff/buffer.toml (kind analog) runs DRC, LVS, extraction and the LEF check of the drawn buffer at the same corners, with one row on the buffer alone from benches/buffer.sp, which is the gain from c2 to rfout at 5.8 GHz into 50 ohm with the sink biased from a replica as in the macro.
 
-Each bench of osalna.toml is a command (`python3 benches/run.py BENCH`) that reads itest at code 16 in one ngspice run, computes the code with the production trim routine, then runs the bench's plain decks on that code and shows, by reading itest at code 16 again, that both runs saw the same mismatch draw. A reading outside the trim range applies the nearest end code and prints `trim_reject = 1`. A bench exits non-zero only when a simulation fails. The benches find Q1 and the replica in the extracted netlist by their nets (base on b1, collector on iref), and the helper bench breaks the loop in its own copy of that netlist at every finger's gate of the helper.
+Each bench of osalna.toml is a command of its own beside its deck (`python3 benches/rf.py` for benches/rf.sp) that reads itest at code 16 in one ngspice run, computes the code with the production trim routine, then runs the bench's plain decks on that code and shows, by reading itest at code 16 again, that both runs saw the same mismatch draw. A reading outside the trim range applies the nearest end code and prints `trim_reject = 1`. A bench exits non-zero only when a simulation fails. The benches find Q1 and the replica in the extracted netlist by their nets (base on b1, collector on iref), and the helper bench breaks the loop in its own copy of that netlist at every finger's gate of the helper. The steps that every bench shares (the run's decks, the trim, the draw check and the printed figures) are in `osalna.bench`.
 
 The wakeup bench steps en down at 2 us and up at 12 us with 10 ns edges. It prints the supply current in power-down as the mean of the last 1 us before en rises (off_current_ua) and at the operating point with en low (off_current_lasting_ua), the turn-off time to 1% of Q1's current, the wake-up time from en's rising edge until Q1's current stays within 2% of its value before en fell (wakeup_us), and Q1's current at the end against that value. The stress bench adds an operating point with en low at 1.65 V, which fails if ngspice fell back to a transient, and holds en low from 8 to 14 us in each of its transients. The startup bench prints Q1's current to 2% of its final value from the end of the ramp (q1_settle_us) beside its locked figure.
 

@@ -1,5 +1,10 @@
 osalna reference current over supply and temperature after trim
 
+* SOLVER
+* 1 Tohm from every node to ground keeps gmin stepping clear of singular matrices on the
+* rppd chains that end in the power-down switches. It moves iref by about 0.01%.
+.option rshunt=1e12
+
 .include fixture.inc
 vsupply supply 0 {vsup}
 rsource rfin 0 50
@@ -26,7 +31,9 @@ let reading = i(vtest)
 wrdata code16.txt reading iref
 
 * TRIMMED, PIN OPEN
-* A supply sweep at each temperature, so each point starts from its neighbour's solution
+* Every point is an operating point of its own. Continued from its neighbour, a point
+* whose gmin stepping failed fell back to an unsettled transient, and the next point
+* converged 20% high while KCL at vpg failed to close by 1.3 uA.
 alter et0 gain=$&b0
 alter et1 gain=$&b1
 alter et2 gain=$&b2
@@ -37,9 +44,11 @@ alter vtest dc=0.4
 set appendwrite
 foreach celsius -40 27 85
   option temp=$celsius
-  dc vsupply 1.35 1.65 0.15
-  .include probes.inc
-  wrdata grid.txt iref
+  foreach supply 1.35 1.5 1.65
+    dc vsupply $supply $supply 0.15
+    .include probes.inc
+    wrdata grid.txt iref
+  end
 end
 .endc
 .end

@@ -5,7 +5,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from osalna import spice  # noqa: E402
-from osalna.bench import PORT_NETS, emit, en_edges, main, power_down_op, trim_sample  # noqa: E402
+from osalna.bench import PORT_NETS, emit, en_edges, main, trim_sample  # noqa: E402
 
 STRESS_EN_EDGES_US = (8.0, 14.0)
 
@@ -36,7 +36,7 @@ def bench_stress(run):
 
     # Lasting power-down
     (run.folder / "stress.txt").unlink(missing_ok=True)
-    power_down_op(run, "stress_off", rtest=1e9)
+    run.deck("stress_off", rtest=1e9)
     found.append(worst_of("power_down"))
 
     worst = max(found, key=lambda item: item[0])

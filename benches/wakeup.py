@@ -8,7 +8,7 @@ import numpy as np  # noqa: E402
 
 from osalna import bias  # noqa: E402
 from osalna.bench import (EN_EDGE_US, EN_FALL_US, EN_LOW_US, EN_WAKE_WINDOW_US, check_draw, emit,  # noqa: E402
-                          en_edges, main, power_down_op, rising, trim_sample)
+                          en_edges, main, rising, trim_sample)
 
 OFF_WINDOW_US = 1.0
 
@@ -31,7 +31,7 @@ def bench_wakeup(run):
     emit("turnoff_us", bias.fall_time(time[low], iq1[low], (fall + EN_EDGE_US / 2) * 1e-6, 0.01 * before) * 1e6)
     emit("wakeup_us", bias.settle_time(time, iq1, before, (rise + EN_EDGE_US / 2) * 1e-6, band=0.02) * 1e6)
     emit("q1_after_pct", abs(iq1[-1] / before - 1) * 100)
-    emit("off_current_lasting_ua", power_down_op(run, "off_op")["off_op_ua"])
+    emit("off_current_lasting_ua", run.deck("off_op")["off_op_ua"])
 
 
 if __name__ == "__main__":

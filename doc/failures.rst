@@ -343,18 +343,36 @@ Reference sweep off target in three mismatch samples
 - Symptom: in the sign-off run on 4868312 (extracted core with the power-down devices)
   the reference current after trim is 21.84% above target at tt sample 26 (1.65 V,
   -40 C), 19.0% at ss_cold sample 34 and 12.6% at ff_hot sample 8, against 5%. Every
-  other sample is within 2.9%.
-- What is known: in exactly those three samples, and in no other, the first operating
-  point of the iref bench's supply sweep failed gmin and source stepping, with singular
-  matrices reported on the internal nets of the pull-up reference's resistor chain,
-  which now ends in xrps, and ngspice fell back to a transient. The sweep then reads
-  677 and 683 uA at 1.35 and 1.5 V and 828 uA at 1.65 V at -40 C in sample 26, while a
-  fresh operating point at 1.65 V and -40 C reads 687 uA, 1% from target. At the high
-  point vc and vpg's gate drive are 21% and 23 mV up, and the PTAT pair's base node 4.8
-  mV up. Without noopiter the same deck reads further from target.
-- Open: whether the high point is a second equilibrium of the circuit or of the
-  solver is not decided. No fix is tried yet, and the row stands in signoff/pending.
-
+  other sample is within 2.9%. In exactly those three samples a point of the iref
+  bench's supply sweep had fallen back to a transient.
+- Cause: the solver, not the circuit. In sample 26 at -40 C the 1.35 V point converges,
+  but gmin stepping from it fails at 1.5 V (singular matrices on the inner nets of xrp1)
+  and ngspice falls back to a transient that ends unsettled, with 0.1 uA still missing
+  from KCL at vpg. Continued from there, the 1.65 V point converges at 828 uA with the
+  mirror's diode sourcing 13.56 uA into vpg and Q2's collectors taking 12.21 uA, so KCL
+  at vpg fails to close by 1.3 uA. The gates on vpg take 14 nA. A fresh operating point
+  at 1.65 V reads 687 uA, 1% from target, with KCL closing within 20 nA, and Newton
+  started from the high point's node voltages (nodesets on 82 nets) ends at the same
+  687 uA, where a 30 us transient stays (decks on the extraction of sample 26 at tt,
+  on 1caf13a).
+- First attempt: every point of the grid solved as an operating point of its own instead
+  of continuing the sweep. Sample 26 then reads 677 to 687 uA at -40 C and is within 1%
+  of target everywhere, but over the 120 samples six operating points still fell back
+  to a transient (ff_hot samples 5, 8 and 36, ss_cold 11 and 34, tt 21), one of them
+  ending in an ngspice failure (iref bench at 40 samples on 4b32096 with that deck change
+  and the fallback check below). gmin stepping again met singular matrices on the inner
+  nets of the rppd chains that end in the power-down switches (xrc above xrcs, xrp1 and
+  xrp2 above xrps). In ff_hot sample 8, shorting either switch in a copy of the
+  extraction removed the fallback, while more gmin and source steps or the direct
+  Newton attempt did not.
+- Fix: the iref deck also sets rshunt to 1 Tohm, which keeps every node tied to ground
+  through gmin stepping. The six samples then converge without a fallback and read
+  within 2.71% of target, and in tt sample 25 iref moves by at most 0.012% (the same
+  decks on copies of those runs). The shunt is not used in the power-down benches,
+  where 4000 nodes at 1 pA per volt would be a sizeable part of the off current.
+- Detection: the fallbacks had passed unnoticed because ngspice notes them on stderr and
+  the power-down check read only the log. Every bench deck now fails when either file
+  notes one.
 
 Thick-oxide spacing at the kicker's hold-off
 --------------------------------------------

@@ -26,6 +26,16 @@ def refusal(message):
     return SystemExit(f"{pathlib.Path(sys.argv[0]).name}: {message}")
 
 
+# SOLVER
+
+TRANSIENT_OP = re.compile(r"transient op", re.IGNORECASE)
+
+
+def fell_back(run, name):
+    """True where a deck's operating point fell back to a transient; ngspice notes it on stderr."""
+    return any(TRANSIENT_OP.search((run.folder / f"{name}.{suffix}").read_text()) for suffix in ("log", "err"))
+
+
 # RUN CONTEXT
 
 class Run:
@@ -106,6 +116,11 @@ class Run:
         deck = self.folder / f"{stem}.cir"
         deck.write_text("\n".join(lines) + "\n")
         text = spice.run_deck(deck, self.folder, pauses)
+
+        # A transient's end is no operating point, so figures after a fallback are undecided
+        if fell_back(self, stem):
+            raise SimulationError(f"{stem}: an operating point did not converge and fell back to a transient, "
+                                  f"see {self.folder / stem}.err")
         return spice.read_figures(text)
 
     def data(self, name, columns, complex_values=False):
@@ -268,7 +283,6 @@ EN_FALL_US = 2.0
 EN_LOW_US = 10.0
 EN_WAKE_WINDOW_US = 15.0
 EN_EDGE_US = 0.01
-TRANSIENT_OP = re.compile(r"transient op", re.IGNORECASE)
 
 
 def en_edges(times_us, start_high=True):
@@ -279,14 +293,6 @@ def en_edges(times_us, start_high=True):
         level = not level
     pairs = " ".join(f"{time:.9g} {int(high)}" for time, high in points)
     return f"alter @ven_ctl[pwl] = [ {pairs} ]"
-
-
-def power_down_op(run, name, **params):
-    """Run an operating-point deck with en low; one that fell back to a transient fails."""
-    figures = run.deck(name, **params)
-    if TRANSIENT_OP.search((run.folder / f"{name}.log").read_text()):
-        raise SimulationError(f"{name}: the power-down operating point did not converge and fell back to a transient")
-    return figures
 
 
 # PACKAGE BOX

@@ -140,7 +140,7 @@ The project needs `signoff`, the sign-off command installed on the project's mac
 
 There are three configurations. signoff/osalna.toml includes the locked corners and rows in signoff/osalna.limits.toml and gives the drawn core and the drawn buffer their layouts. It lists the core's four blocks with their schematics only, so every bench simulates the flat extractions of both cells, wires inside them included. It adds the project rows for Q1's current, the base-current test, the package box, the rejection below the band and the power-down mode (off current at every corner and at tt, wake-up time, Q1's current after wake-up), and the three circuit faults, which patch a cell and its layout script alike so that LVS still matches and the rows judge the slip: a PTAT resistor of half its width (row startup), Cbe's size (row s11) and the kicker held off after en rises (row wakeup). signoff/core.toml (kind analog) runs DRC, LVS, extraction and the LEF check of the core at tt, ss_cold and ff_hot, one row on the core alone from benches/core.sp, and the layout fault (a missing via), which LVS must catch. signoff/buffer.toml (kind analog) runs DRC, LVS, extraction and the LEF check of the drawn buffer at the same corners, with one row on the buffer alone from benches/buffer.sp, which is the gain from c2 to rfout at 5.8 GHz into 50 ohm with the sink biased from a replica as in the macro.
 
-Each bench of osalna.toml is a command of its own beside its deck (`python3 benches/rf.py` for benches/rf.sp) that reads itest at code 16 in one ngspice run, computes the code with the production trim routine, then runs the bench's plain decks on that code and shows, by reading itest at code 16 again, that both runs saw the same mismatch draw. A reading outside the trim range applies the nearest end code and prints `trim_reject = 1`. A bench exits non-zero only when a simulation fails. The benches find Q1 and the replica in the extracted netlist by their nets (base on b1, collector on iref), and the helper bench breaks the loop in its own copy of that netlist at every finger's gate of the helper. The steps that every bench shares (the run's decks, the trim, the draw check and the printed figures) are in `osalna.bench`.
+Each bench of osalna.toml is a command of its own beside its deck (`python3 benches/rf.py` for benches/rf.sp) that reads itest at code 16 in one ngspice run, computes the code with the production trim routine, then runs the bench's plain decks on that code and shows, by reading itest at code 16 again, that both runs saw the same mismatch draw. A reading outside the trim range applies the nearest end code and prints `trim_reject = 1`. A bench exits non-zero only when a simulation fails, and an operating point that ngspice could only reach by falling back to a transient counts as failed. The benches find Q1 and the replica in the extracted netlist by their nets (base on b1, collector on iref), and the helper bench breaks the loop in its own copy of that netlist at every finger's gate of the helper. The steps that every bench shares (the run's decks, the trim, the draw check and the printed figures) are in `osalna.bench`.
 
 The wakeup bench steps en down at 2 us and up at 12 us with 10 ns edges. It prints the supply current in power-down as the mean of the last 1 us before en rises (off_current_ua) and at the operating point with en low (off_current_lasting_ua), the turn-off time to 1% of Q1's current, the wake-up time from en's rising edge until Q1's current stays within 2% of its value before en fell (wakeup_us), and Q1's current at the end against that value. The stress bench adds an operating point with en low at 1.65 V, which fails if ngspice fell back to a transient, and holds en low from 8 to 14 us in each of its transients. The startup bench prints Q1's current to 2% of its final value from the end of the ramp (q1_settle_us) beside its locked figure.
 

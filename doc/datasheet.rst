@@ -190,10 +190,12 @@ I0 is 875 uA, the replica current at 300.15 K. itest carries one eighth of it.
 The table is from the circuits before the power-down mode. The sign-off run on 4868312,
 with the power-down devices drawn and extracted, repeats its other figures within
 0.05 dB except these: S21 over the mismatch samples 14.52 dB, least K 4.84 and K over the
-package box 1.84, and the reference current after trim, which is missed in 3 of 120 mismatch samples (21.84%
-at tt sample 26, 1.65 V and -40 C). In exactly those samples the supply sweep began
-from an operating point that had fallen back to a transient. The row stands in
-signoff/pending and the case in doc/failures.rst.
+package box 1.84, and the reference current after trim, which it missed in 3 of 120
+mismatch samples (21.84% at tt sample 26, 1.65 V and -40 C). In exactly those samples a
+point of the supply sweep had fallen back to a transient. With each point solved on its
+own and a 1 Tohm shunt at every node, the iref bench at 40 samples on the tree that
+became 590271f meets the row in all 120 samples, worst 2.78% at ss_cold sample 8
+(design failures, "Reference sweep off target in three mismatch samples").
 
 The S21 shift at five times the base current is not met at ss_hot, where beta is lowest.
 With the load at resonance the follower's input loading, which grows as 1/beta, lands on

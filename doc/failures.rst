@@ -368,8 +368,10 @@ Reference sweep off target in three mismatch samples
 - Fix: the iref deck also sets rshunt to 1 Tohm, which keeps every node tied to ground
   through gmin stepping. The six samples then converge without a fallback and read
   within 2.71% of target, and in tt sample 25 iref moves by at most 0.012% (the same
-  decks on copies of those runs). The shunt is not used in the power-down benches,
-  where 4000 nodes at 1 pA per volt would be a sizeable part of the off current.
+  decks on copies of those runs). Over the 120 samples every point converges and the
+  worst is 2.78% (ss_cold sample 8), with the draw check at 60 to 82 ppm (iref bench at
+  40 samples on the tree that became 590271f). The shunt is not used in the power-down
+  benches, where 4000 nodes at 1 pA per volt would be a sizeable part of the off current.
 - Detection: the fallbacks had passed unnoticed because ngspice notes them on stderr and
   the power-down check read only the log. Every bench deck now fails when either file
   notes one.

@@ -120,7 +120,7 @@ Every figure below is after the production trim, from the run `signoff run signo
 | least K over the package box, 0.5 to 20 GHz | above 1 | 1.649 | ff_cold | project row, met, extracted |
 | S21 at 5.8 GHz less the greatest S21 from 0.5 to 2.5 GHz | at least 15 dB | 17.91 dB | ff_cold | project row, met, extracted |
 
-The sign-off run on 4868312, with the power-down devices drawn and extracted, repeats the table within 0.05 dB except for S21 over the mismatch samples (14.52 dB), least K (4.84), K over the package box (1.84) and the reference current after trim, which it misses in 3 of 120 samples (21.84% at tt sample 26, 1.65 V and -40 C; on the pending list, see doc/failures.rst). It also meets the power-down rows: off current at most 0.028 uA at every corner and 0.015 uA at tt, wake-up at most 4.02 us (ss_cold), and Q1's current after wake-up within 0.0006% of its value before (doc/datasheet.rst).
+The sign-off run on 4868312, with the power-down devices drawn and extracted, repeats the table within 0.05 dB except for S21 over the mismatch samples (14.52 dB), least K (4.84), K over the package box (1.84) and the reference current after trim, which it missed in 3 of 120 samples (21.84% at tt sample 26, 1.65 V and -40 C) where a point of the supply sweep had fallen back to a transient. The iref deck now solves each point on its own with a 1 Tohm shunt at every node, and the iref bench at 40 samples on the tree that became 590271f meets the row in all 120 samples, worst 2.78% at ss_cold sample 8 (doc/failures.rst, "Reference sweep off target in three mismatch samples"). The run on 4868312 also meets the power-down rows: off current at most 0.028 uA at every corner and 0.015 uA at tt, wake-up at most 4.02 us (ss_cold), and Q1's current after wake-up within 0.0006% of its value before (doc/datasheet.rst).
 
 tid_s21 is not met. With the load at resonance the follower's input loading, which rises as the base current does, lands on the tank at full weight; three attempts and the analysis are in doc/failures.rst, and the row stands in signoff/pending with its best figure, 0.60 dB. The drawn core alone (`signoff run signoff/core.toml` on 2d0b85b) is DRC clean, matches its schematic in LVS and reads its reference at code 16 at 0.935 to 1.161 of I0 x T/300.15 K over tt, ss_cold and ff_hot, inside the trim range of 0.805 to 1.347. The drawn buffer alone (`signoff run signoff/buffer.toml` on 2d0b85b) is DRC clean, matches in LVS and gives -3.51 to -3.53 dB from c2 to rfout at 5.8 GHz into 50 ohm over the same corners, against at least -3.8 dB.
 

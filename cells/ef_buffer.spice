@@ -49,7 +49,7 @@ xct c2 vddl cap_cmim w=28u l=28u    ; 1.2 pF, bottom plate on vddl
 * The load's node is fed from vdd through a few ohms and decoupled to vsse beside
 * Le's return, so Q1's collector current closes its loop on chip. The feed resistor
 * also damps the package coil against the decoupling near 0.9 GHz.
-xrfeed vdd vddl vss rsil w=2u l=4.5u    ; 20 ohm, 72 mV at 3.6 mA
+xrfeed vdd vddl vss rsil w=3u l=7.4u    ; 20 ohm, 72 mV at 3.6 mA; rated 6 mA against 4 mA at ff_hot
 xcl1 vddl vsse cap_cmim w=71u l=71u     ; 30 pF in four MIMs of the largest legal area
 xcl2 vddl vsse cap_cmim w=71u l=71u
 xcl3 vddl vsse cap_cmim w=71u l=71u

@@ -4,7 +4,8 @@ from draw import Drawing
 
 CT_SIZE = 28.0         # xct's side, set by c2's extracted capacitance
 RL_LENGTH = 1.5        # RL, rppd 2 um wide
-RFEED_LENGTH = 4.5     # xrfeed, rsil 2 um wide
+RFEED_WIDTH = 3.0      # xrfeed, rsil, 6 mA rating
+RFEED_LENGTH = 7.4
 
 # FLOORPLAN
 # The array sits in the left column beside xcv, so Q4's collector loop closes through
@@ -258,12 +259,13 @@ def banks(d, cell):
 
 def supply_feed(d, cell):
     """xrfeed across the gap between the banks, from xcv's top plate to xcl's."""
-    d.place(cell, d.pcell("rsil", w="2u", l=f"{RFEED_LENGTH:g}u", b="0"), FEED_X, FEED_Y, rotation=1)
-    low, high = FEED_Y - 0.3, FEED_Y + 2.3
+    d.place(cell, d.pcell("rsil", w=f"{RFEED_WIDTH:g}u", l=f"{RFEED_LENGTH:g}u", b="0"), FEED_X, FEED_Y,
+            rotation=1)
+    low, high = FEED_Y - 0.3, FEED_Y + RFEED_WIDTH + 0.3
     vddl = (FEED_X - RFEED_LENGTH - 3.3, low, FEED_X - RFEED_LENGTH - 0.8, high)
     vdd = (FEED_X + 0.8, low, FEED_X + 3.3, high)
-    d.box(cell, "m1", vddl[0], FEED_Y + 0.02, FEED_X - RFEED_LENGTH - 0.07, FEED_Y + 1.98)
-    d.box(cell, "m1", FEED_X + 0.07, FEED_Y + 0.02, vdd[2], FEED_Y + 1.98)
+    d.box(cell, "m1", vddl[0], FEED_Y + 0.02, FEED_X - RFEED_LENGTH - 0.07, FEED_Y + RFEED_WIDTH - 0.02)
+    d.box(cell, "m1", FEED_X + 0.07, FEED_Y + 0.02, vdd[2], FEED_Y + RFEED_WIDTH - 0.02)
     d.via(cell, *vddl, "m1", "tm1")
     d.via(cell, *vdd, "m1", "tm1")
     d.box(cell, "tm1", vddl[0], XCV_Y - 8.0, vddl[2], high)

@@ -505,8 +505,11 @@ the row says otherwise.
        failed if it fell back to a transient, and a transient with en low from 8 to
        14 us after the power-up ramp at codes 0, 16 and 31.
      - Met. The largest sg13_lv voltage is 1.022 V at ff_hot across en's edges and
-       at most 0.142 V (ss_cold) in the operating point with en low, which converged
-       at every corner.
+       at most 0.142 V (ss_cold) in the operating point with en low. The convergence
+       check then read only ngspice's log, while ngspice notes a fallback on stderr. The
+       stderr files of the fresh-clone CI run of 1caf13a show no fallback in the
+       power-down operating points at any corner, and from 590271f every bench deck
+       fails on a note in either file.
    * - J5
      - medium
      - The start-up figure is iref to 5% of its PTAT target from the end of the ramp,
@@ -519,3 +522,74 @@ the row says otherwise.
      - Met. Wake-up is 0.69 to 4.02 us (ss_cold), against Q1's settling after the
        1 us ramp of 2.09 to 3.90 us (ss_hot) beside the locked 1.39 to 3.40 us. The
        mode changes settle within 4.06 us (doc/crossings.rst).
+
+Review of the landed macro and of the second-band plan
+------------------------------------------------------
+
+The macro with its package paths was read against 9520c37 (K1 and K2), and the plan for
+the second band against the same circuit (L1 to L4). The band mode itself is not on main
+yet, so L2 to L4 are open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 28 22 18 20
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+     - outcome
+   * - K1
+     - medium
+     - tid_s21 rose from 0.48 to 0.67 dB at ss_hot when the load was centred, because
+       the follower's input loading, which rises as 1/beta, now lands on a resonant
+       tank.
+     - A new output stage after the second band (L1). Until then the row stays on the
+       pending list with its best figure.
+     - tid at every corner.
+     - Open. The row is pending, best 0.60 dB after three recorded attempts.
+   * - K2
+     - medium
+     - xrfeed, 2 um of rsil, carries 4.01 mA at ff_hot and 3.98 mA at ss_hot, exactly
+       the kit's rating of 2 mA per um of width.
+     - xrfeed is 3 um wide and 7.4 um long, still 20 ohm, in the cell and in
+       layout/ef_buffer.py.
+     - buffer.toml's LVS, and two tests of the cell file: the width against 1.4 times
+       the measured current at the kit's rating, and the drawn size against the cell's.
+     - Met. The resistor is rated 6 mA. On the tree that became 7044489, buffer.toml is
+       DRC and LVS clean, and the rf bench at tt (core and buffer extracted) reads S21
+       16.07 dB, NF 2.43 dB and S11 -21.13 dB, as before the change.
+   * - L1
+     - high
+     - No DC-coupled first follower can be biased on c2 at ss_cold, and even a perfect
+       removal of the follower's loading leaves tid_s21 within 0.09 dB of its limit.
+     - No stacked follower. The row is restored only by a new output stage after the
+       second band.
+     - tid at every corner after that step.
+     - Open, with K1. No attempt was spent on the row in the band work.
+   * - L2
+     - high
+     - A band switch returned to vddl cannot turn on, and a switch biased from the
+       complement through a resistor to a ground pin draws vdd/R in band A and in
+       power-down.
+     - The switch's source on vsse beside the load's decoupling return, only its drain
+       biased, its gate fed through a large resistor.
+     - off_current with band at each level, s21_band52, k_package_band52.
+     - Open.
+   * - L3
+     - medium
+     - The planned 0.33 pF branch adds only 0.20 pF with a 470 um switch, and the
+       rejection in band B is left near 15.4 dB at ss_cold.
+     - The MIM near 0.66 pF with the switch's off capacitance about equal, sized from the
+       switch alone first.
+     - s21_band52 and rejection_band52 at every corner.
+     - Open.
+   * - L4
+     - medium
+     - Band B would double the package bench's analyses in one run and run in the 40
+       mismatch samples that judge no band-B row.
+     - Band B only in the corner runs, the package box split into parallel runs, and a
+       CPU table from measured times.
+     - CI's step times, under 30 minutes.
+     - Open.

@@ -26,16 +26,6 @@ def refusal(message):
     return SystemExit(f"{pathlib.Path(sys.argv[0]).name}: {message}")
 
 
-# SOLVER
-
-TRANSIENT_OP = re.compile(r"transient op", re.IGNORECASE)
-
-
-def fell_back(run, name):
-    """True where a deck's operating point fell back to a transient; ngspice notes it on stderr."""
-    return any(TRANSIENT_OP.search((run.folder / f"{name}.{suffix}").read_text()) for suffix in ("log", "err"))
-
-
 # RUN CONTEXT
 
 class Run:
@@ -116,11 +106,6 @@ class Run:
         deck = self.folder / f"{stem}.cir"
         deck.write_text("\n".join(lines) + "\n")
         text = spice.run_deck(deck, self.folder, pauses)
-
-        # A transient's end is no operating point, so figures after a fallback are undecided
-        if fell_back(self, stem):
-            raise SimulationError(f"{stem}: an operating point did not converge and fell back to a transient, "
-                                  f"see {self.folder / stem}.err")
         return spice.read_figures(text)
 
     def data(self, name, columns, complex_values=False):

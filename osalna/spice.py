@@ -17,6 +17,7 @@ GROUND_NAMES = ("0", "gnd")
 _FAILURE = re.compile(r"^\s*Error|simulation\(s\) aborted|Simulation interrupted", re.IGNORECASE | re.MULTILINE)
 _PAUSE = re.compile(r"^\s*\d+\s*:\s*condition met: stop\b", re.MULTILINE)
 _PAUSE_NOTICE = re.compile(r"^tran simulation interrupted\s*$", re.MULTILINE)
+_FALLBACK = re.compile(r"transient op", re.IGNORECASE)
 _FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(.*)$")
 
 
@@ -39,7 +40,8 @@ def run_deck(deck, folder, pauses=0):
     """Run one deck in batch mode in folder, with stdout and stderr in files of their own.
 
     ngspice's notes on stderr can land inside a line of stdout, so the two are kept apart.
-    Returns the log text; an error in either, or a non-zero exit, raises NgspiceError.
+    Returns the log text; an error in either, a non-zero exit or an operating point that fell
+    back to a transient raises NgspiceError.
     A deck that stops its transient on purpose to alter a source and resume gives pauses,
     the number of stops it sets; exactly that many stop conditions must be met, each with
     its one interruption notice, and any other interruption still fails.
@@ -58,7 +60,17 @@ def run_deck(deck, folder, pauses=0):
     notes = _PAUSE_NOTICE.sub("", notes)
     if done.returncode != 0 or _FAILURE.search(text + notes):
         raise NgspiceError(f"{deck.stem}: ngspice failed, see {log} and {errors}")
+
+    # A transient's end is no operating point, so figures after a fallback are undecided
+    if fell_back(text + notes):
+        raise NgspiceError(f"{deck.stem}: an operating point did not converge and fell back to a transient, "
+                           f"see {errors}")
     return text
+
+
+def fell_back(output):
+    """True where ngspice's output notes an operating point reached by a transient."""
+    return _FALLBACK.search(output) is not None
 
 
 def subckt_body(netlist, name):

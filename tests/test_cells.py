@@ -3,8 +3,6 @@ import os
 import pathlib
 import re
 
-import pytest
-
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TECH_JSON = pathlib.Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json"
 
@@ -28,7 +26,6 @@ def parameter(fields, key):
     raise AssertionError(f"no {key} in {' '.join(fields)}")
 
 
-@pytest.mark.skipif(not TECH_JSON.exists(), reason="needs the kit under PDK_ROOT")
 def test_feed_resistor_width_carries_its_current():
     rating_ua_per_um = float(json.loads(TECH_JSON.read_text())["techParams"]["rsil_ipspec"])
     feed = instance((ROOT / "cells/ef_buffer.spice").read_text(), "xrfeed")

@@ -42,34 +42,3 @@ def test_rising_drops_repeated_times_only():
     kept = bench.rising(wave)
     assert kept[:, 0].tolist() == [0.0, 1e-6, 2e-6]
     assert kept[:, 1].tolist() == [1.0, 2.0, 5.0]
-
-
-class FolderRun:
-    def __init__(self, folder):
-        self.folder = folder
-
-
-def write_deck_output(folder, log="", err=""):
-    (folder / "deck.log").write_text(log)
-    (folder / "deck.err").write_text(err)
-
-
-def test_fallback_noted_on_stderr_is_found(tmp_path):
-    write_deck_output(tmp_path, log="iref = 6.87e-04\n", err="Note: Transient op started\nNote: Transient op finished successfully\n")
-    assert bench.fell_back(FolderRun(tmp_path), "deck")
-
-
-def test_fallback_in_the_log_is_found(tmp_path):
-    write_deck_output(tmp_path, log="Note: Transient op started\n")
-    assert bench.fell_back(FolderRun(tmp_path), "deck")
-
-
-def test_gmin_stepping_alone_is_no_fallback(tmp_path):
-    write_deck_output(tmp_path, err="Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
-    assert not bench.fell_back(FolderRun(tmp_path), "deck")
-
-
-def test_missing_stderr_file_fails(tmp_path):
-    (tmp_path / "deck.log").write_text("")
-    with pytest.raises(OSError):
-        bench.fell_back(FolderRun(tmp_path), "deck")

@@ -229,3 +229,11 @@ def test_a_second_stop_fails(tmp_path):
     # The stop is left standing, so the resumed run stops again at once.
     with pytest.raises(spice.NgspiceError):
         spice.run_deck(paused(tmp_path, "stop when time > 5u", delete=""), tmp_path, pauses=1)
+
+
+def test_fallback_noted_on_stderr_is_found():
+    assert spice.fell_back("iref = 6.87e-04\nNote: Transient op started\nNote: Transient op finished successfully\n")
+
+
+def test_gmin_stepping_alone_is_no_fallback():
+    assert not spice.fell_back("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")

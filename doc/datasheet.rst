@@ -38,7 +38,9 @@ Pins
      - trim code, trim0 the LSB, driven between vss and vdd at all times
    * - en
      - digital in
-     - high for on, low for power-down, driven between vss and vdd at all times
+     - high for on, low for power-down, driven between vss and vdd at all times by a
+       logic gate with fast edges (the benches use 10 ns), never by an RC filter or a
+       slow ramp (Power-down)
    * - itest
      - analog out
      - 1/8 of the trimmed replica current, held at 0.4 V by the tester, open in use
@@ -209,12 +211,19 @@ sg13_hv devices. In power-down the mirror gate vpg is pulled to vdd, which stops
 reference, the DAC, the replica and with them Q1, Q2, Q4 and the sink. The kicker is
 held off and its weak pull-up is gated, the helper's pull-up reference is cut, and iref
 is clamped to vss. The hv cascodes' gates go to vdd with the DAC's bias resistor
-opened, so no node is left to leakage and no sg13_lv device sees more than 1.32 V
-however long the power-down lasts. The trim code stays applied throughout.
+opened, so no node is left to leakage. With en's edges of 10 ns no sg13_lv device sees
+more than 1.32 V, however long the power-down lasts. The trim code stays applied
+throughout.
 
 When en rises, the kicker acts on the zero-current state as it does at power-up, and
 the cascodes' gates are released about 60 ns later through a weak pull-down into a
 0.1 pF MIM. Q1's current returns to its value before the power-down.
+
+en must be driven by a logic gate with fast edges (the benches use 10 ns). A slowly
+rising en, as from an RC filter or a slow ramp, fails the 1.32 V rating of the
+thin-oxide devices in the DAC, so it is not allowed. On such an edge the DAC's bias leg
+is released while vpg is still near vdd, and xmb, from vdd to nbias, takes the
+difference.
 
 From ``signoff run signoff/osalna.toml`` on 4868312 (wakeup bench, core and buffer
 extracted, after trim). en falls at 2 us and rises at 12 us with 10 ns edges. The off
@@ -250,7 +259,8 @@ edge until Q1's current stays within 2% of its value before en fell.
      - 21.2
      - 2.41
      - 62
-     - 0.69
+     - not resolved by the run's 20 ns step, which shortens the reference's slow tail
+       at this corner
      - 0.0003%
    * - ff_cold
      - 11.0
@@ -266,9 +276,10 @@ edge until Q1's current stays within 2% of its value before en fell.
      - 0.0005%
 
 The rows off_current (at most 10 uA at every corner), off_current_typical (at most 1 uA
-at tt) and wakeup (at most 5 us at every corner) are met. With en low at 1.65 V the
-largest sg13_lv terminal voltage in the operating point is below 0.15 V at every corner,
-and across en's edges the stress bench reads at most 1.022 V (ff_hot).
+at tt) and wakeup (at most 5 us at every corner) are met, and the bound of 4.02 us
+holds at every corner. With en low at 1.65 V the largest sg13_lv terminal voltage in the
+operating point is below 0.15 V at every corner, and across en's edges of 10 ns the
+stress bench reads at most 1.022 V (ff_hot).
 
 .. image:: wakeup.png
 

@@ -519,9 +519,16 @@ the row says otherwise.
        of the ramp (q1_settle_us), beside its locked figure. The release of the cascode
        gates was sized on wake-up as well as on lv stress (doc/failures.rst).
      - wakeup at every corner; startup prints q1_settle_us.
-     - Met. Wake-up is 0.69 to 4.02 us (ss_cold), against Q1's settling after the
+     - Met. Wake-up is at most 4.02 us (ss_cold), against Q1's settling after the
        1 us ramp of 2.09 to 3.90 us (ss_hot) beside the locked 1.39 to 3.40 us. The
        mode changes settle within 4.06 us (doc/crossings.rst).
+   * - J6
+     - medium
+     - On f8dffdd a slowly rising en releases the DAC's bias leg while vpg is high, so
+       xmb exceeds 1.32 V at ff_cold.
+     - Fast edges on en, required in both pin tables.
+     - None, benches use 10 ns.
+     - Circuit unchanged.
 
 Review of the landed macro and of the second-band plan
 ------------------------------------------------------

@@ -39,7 +39,7 @@ Q1's collector current is a fixed multiple of a trimmed PTAT current, so gm = Ic
 | rfin | in | 50 ohm RF input, DC-blocked inside |
 | rfout | out | 50 ohm RF output, DC-blocked inside |
 | trim0..trim4 | in | trim code, CMOS levels, trim0 the LSB, always driven |
-| en | in | high for on, low for power-down, CMOS levels, always driven |
+| en | in | high for on, low for power-down, CMOS levels, always driven by a logic gate with fast edges (the benches use 10 ns). A slowly rising en, as from an RC filter or a slow ramp, fails the 1.32 V rating of thin-oxide devices in the DAC, so it is not allowed (datasheet, Power-down) |
 | itest | out | 1/8 copy of the trimmed replica current for production test, held at 0.4 V by the tester and open in use |
 | vdd | supply | 1.35 to 1.65 V |
 | vss | ground | the core's ground, also the substrate |

@@ -524,9 +524,9 @@ the row says otherwise.
        mode changes settle within 4.06 us (doc/crossings.rst).
    * - J6
      - medium
-     - On f8dffdd a slowly rising en releases the DAC's bias leg while vpg is high, so
-       xmb exceeds 1.32 V at ff_cold.
-     - Fast edges on en, required in both pin tables.
+     - In scratch runs on f8dffdd a slowly rising en releases the DAC's bias leg while
+       vpg is high, so xmb exceeds 1.32 V at ff_cold.
+     - en needs fast edges (pin tables).
      - None, benches use 10 ns.
      - Circuit unchanged.
 
